@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They were given the
+requirements and the plan, worked concrete cases through it and reported only faults they could
+show. The table keeps each fault with its failing case, its severity, the fix and what covers it
+now. A cover marked pending is listed in ``signoff/pending`` until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 50 uA split into four taps sinking 12.5 uA per side gives a DAC full scale of 0.25 V
+       instead of 0.5 V. At +125 mV in, the loop saturates near a mean of 0.5, and sinking-only
+       cells pull OTA1's input common mode down by I_D/2 R_in.
+     - high
+     - I_D = 0.5 V / R_in steered between the sides, with matched PMOS sources returning I_D/2
+       to each side.
+     - ``test_dac_full_scale`` (I_D R_in = 0.5 V); dac bench figures ``fs_err_pct`` and
+       ``cm_err_pct``; loop rows dc_typical and dc_corners.
+   * - 2
+     - The compensation path tracks 1/R while the integrators track 1/(RC). Untrimmed, RC at
+       0.81 of nominal (ff_hot) drops the SQNR to about 44 dB.
+     - high
+     - cap_cmim banks on C1 and C2 set by rctrim[2:0], and a trim search on the first
+       integrator's ramp in the loop bench.
+     - ``test_trimmed_loop`` at RC factors 0.81, 1.0 and 1.21; ``test_untrimmed_fast_corner_fails``;
+       the trim code printed by the loop bench at each corner. The model's sndr row is pending.
+   * - 3
+     - OTA outputs at VDD/2 (0.54 V at ss_cold) leave the next NMOS pair's tail under 0.1 V, and a
+       PMOS pair without gate drive.
+     - medium
+     - One common mode, vcm at about 0.55 VDD, feeds every CMFB reference and every NMOS input
+       pair (OTA1, OTA2, preamplifier).
+     - ota1 and ota2 benches print ``tail_mv`` for the next stage's tail at every corner.
+   * - 4
+     - A wake-up read as the first settled 32-sample window can push the 128-cycle DC window past
+       the end of a 1.6 us record, and a partial window would be judged.
+     - high
+     - Wake-up is the release of the integrator resets (ready). The DC window is the 128 cycles
+       from the first rising clock edge after ready, and the post script fails when the window or
+       the wake check does not fit.
+     - ``test_window_past_record_end_fails``, ``test_unsettled_stream_fails``.
+   * - 5
+     - iref sinks 10 uA in power-down, ten times the 1 uA row, and a bench counting VDD alone hides
+       it.
+     - high
+     - A series switch opens the iref path in power-down. The pd bench counts the iref pin with
+       VDD and feeds iref from a PMOS mirror that cannot rise above VDD.
+     - pd bench, row pd_current.
+   * - 6
+     - A bias bench starting from all nodes at zero does not model the power-down state (PMOS
+       gates at VDD, NMOS gates at VSS), the zero-current state that needs the start-up.
+     - medium
+     - The bias bench starts from the power-down state at every corner and keeps the all-zero
+       start as a second figure. A planted fault removes the start-up device.
+     - bias bench, row bias_startup; fault ``bias_no_startup``.
+   * - 7
+     - With the clock held, each TSPC flip-flop leaves one node held only by off devices. It drifts
+       to mid-rail within about 0.2 ms and the next gate draws microamperes.
+     - high
+     - The clock buffer holds ck low in power-down, and every dynamic node of the flip-flops and
+       switch drivers is pulled to a rail by pd.
+     - pd bench reports the larger of the settled transient and the operating point with pd
+       high.
+   * - 8
+     - About 1500 MOS with a 100-cell sequencer at 200 points a period takes 13 minutes a corner,
+       and a 10 ps TSTEP about 50 minutes.
+     - medium
+     - The sequencer has at most 40 cells, TMAX is 50 ps, and the loop's CPU time is measured.
+     - loop bench figure ``cpu_s`` at each corner, in the README's results.
+   * - 9
+     - 210 uV of quantization noise, 100 uV thermal and 20 uV of jitter with 1.5 dB of RC spread
+       give 56.3 dB, under the 56.5 dB corner target, and a model without thermal noise would not
+       see it.
+     - low
+     - An 85 uV thermal budget, and the model adds the .noise estimate as a seeded input sequence.
+     - pending with the model.
+   * - 10
+     - Eight codes give seven steps, so -25 % to +25 % needs 7.1 % linear or 7.6 % geometric steps,
+       not 7 % or less.
+     - low
+     - The banks span 0.81 to 1.24 of nominal C in steps of about 6.2 %. A base and three binary
+       bits fit the geometric steps by least squares, and the gains stay within 0.97 to 1.03.
+     - ``test_trim_bank_span``, ``test_trimmed_loop``.
+   * - 11
+     - A 45 to 55 % duty and up to 250 ps of clock-to-output spread the excess loop delay over 0.45
+       to 0.6 of a period, while the taps are computed for 0.5.
+     - low
+     - The coefficient program reports the SQNR at both ends. The model takes the delay measured
+       at its corner.
+     - ``test_excess_loop_delay`` (loss under 1 dB at 0.45 and 0.60). The model part is pending.
+
+Second review
+-------------
+
+Two cases were found later by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - vcm is high impedance and is low in power-down. With 20 pF on vcm outside and a 15 kOhm
+       divider, the driver's common mode settles in about 0.9 us and wake-up is missed.
+     - medium
+     - The port table limits the load on vcm to 2 pF and the driver's common-mode settling to a
+       10 ns time constant, and the loop bench drives the inputs through both.
+     - loop bench (driver model), row wake.
+   * - 13
+     - VDD rising with pd tied low leaves the sequencer's flops in arbitrary states, so ready can
+       be high with the bias off.
+     - medium
+     - The port table requires pd to be held high while VDD and clk come up.
+     - not covered by a bench yet; listed in ``signoff/pending``.

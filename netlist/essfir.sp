@@ -1,0 +1,32 @@
+.subckt essfir inp inn vcm clk pd iref rctrim0 rctrim1 rctrim2 dout ready VDD VSS
+
+* clock and power-up
+xclk clk pd ck VDD VSS clkbuf
+xseq ck pd bias_en rst_int ready VDD VSS sequencer
+xbias bias_en vbn vbp vcm VDD VSS bias
+
+* loop filter
+xint1 inp inn sp sn x1p x1n x2p x2n rst_int rctrim0 rctrim1 rctrim2 vcm vbn vbp VDD VSS integ1
+xint2 x1p x1n x2p x2n rst_int rctrim0 rctrim1 rctrim2 vcm vbn vbp VDD VSS integ2
+xsum x1p x1n x2p x2n yp yn VDD VSS summer
+
+* quantizer and tap chain
+xcmp yp yn ck c cb vbn VDD VSS comparator
+xfir c ck pd q1 q1b q2 q2b q3 q3b q4 q4b dout VDD VSS firchain
+
+* main fir dac into the first summing nodes
+xmir iref pd vndac vpdac VDD VSS dac_mirror
+xdac1 sp sn q1 q1b vndac vpdac VDD VSS dac_cell
+xdac2 sp sn q2 q2b vndac vpdac VDD VSS dac_cell
+xdac3 sp sn q3 q3b vndac vpdac VDD VSS dac_cell
+xdac4 sp sn q4 q4b vndac vpdac VDD VSS dac_cell
+
+* compensation dac into the summer, every tap positive
+xcdac1 yp yn q1 q1b vndac vpdac VDD VSS cdac_cell ratio={cdac_ratio1}
+xcdac2 yp yn q2 q2b vndac vpdac VDD VSS cdac_cell ratio={cdac_ratio2}
+xcdac3 yp yn q3 q3b vndac vpdac VDD VSS cdac_cell ratio={cdac_ratio3}
+xcdac4 yp yn q4 q4b vndac vpdac VDD VSS cdac_cell ratio={cdac_ratio4}
+
+xwire sp sn x1p x1n x2p x2n yp yn ck c cb q1 q1b q2 q2b q3 q3b q4 q4b
++ vbn vbp vcm vndac vpdac rst_int bias_en dout ready VSS wires
+.ends essfir

@@ -1,0 +1,64 @@
+.subckt ota2 inp inn outp outn vcm vbn vbp VDD VSS
+
+* local bias lines
+xbias vtail vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
+xbiasdiode vtail vtail VSS VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ an eighth of the vbn density, for a low tail vdsat
+xcbias vcasc vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
+xcbiasdiode vcasc vcasc VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.16 to 0.24 V across the sinks over the corners
+
+* power-down hold
+* With vbp at VDD the loads would still copy the leakage of the pair into the output devices
+* (0.1 to 0.15 uA per OTA at tt), so pdq then turns xpdhold on and holds mid at VDD.
+xpdsense pdq vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds pdq within 20 mV of VDD while vbp is biased
+xpdbleed pdq VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-down, about 1 uA
+xpdhold mid pdq VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* input stage
+xtail tail vtail VSS VSS sg13_lv_nmos w=96u l=1u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 60 uA, 0.1 V in saturation at ss_cold
+xinp dp inp tail VSS sg13_lv_nmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 30 uA each, wide for vgs headroom at ss_cold
+xinn dn inn tail VSS sg13_lv_nmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xloadp dp mid VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ diodes for cm through mid, sources for dm
+xloadn dn mid VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmidp dp mid VSS rhigh w=0.5u l=68u b=0 $ 200 kohm
+xmidn dn mid VSS rhigh w=0.5u l=68u b=0
+* The cross-coupled pair cancels about half of the first-stage conductance for about 5 dB
+* of gain. Do not widen it, because at twice this width the stage comes close to latching
+* at ss_cold.
+xposp dp dn VDD VDD sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xposn dn dp VDD VDD sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* output stage
+xoutp outp dp VDD VDD sg13_lv_pmos w=33u l=0.5u ng=11 as=6.72p ad=6.72p ps=40.48u pd=40.48u $ 5.5 times the load, 150 uA
+xoutn outn dn VDD VDD sg13_lv_pmos w=33u l=0.5u ng=11 as=6.72p ad=6.72p ps=40.48u pd=40.48u
+xcascp outp vcasc sinkp VSS sg13_lv_nmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ cascode lifts the nmos output resistance
+xcascn outn vcasc sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xsinkp sinkp vsink VSS VSS sg13_lv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 times the diode, 150 uA
+xsinkn sinkn vsink VSS VSS sg13_lv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+
+* miller compensation
+xccp dp zp cap_cmim w=19u l=19u $ 542 fF, about 185 MHz gbw
+xccn dn zn cap_cmim w=19u l=19u
+xrzp zp outp VSS rppd w=1u l=6.5u b=0 $ 1.8 kohm, left-half-plane zero near 300 MHz
+xrzn zn outn VSS rppd w=1u l=6.5u b=0
+
+* common-mode sense
+xsensep outp cms VSS rhigh w=0.5u l=34u b=0 $ 100 kohm, a tenth of the load
+xsensen outn cms VSS rhigh w=0.5u l=34u b=0
+xcsp outp cms cap_cmim w=8u l=8u $ holds cms against the sense gate near the cm crossover
+xcsn outn cms cap_cmim w=8u l=8u
+
+* common-mode amplifier
+* The sinks are the only devices under common-mode control, so with the input pair off the
+* outputs are left to the loads and no state with both outputs at VSS can hold.
+xcmtaila cma vtail VSS VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 10 uA
+xcmtailb cmb vtail VSS VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xcmdeg cma cmb VSS rppd w=1u l=12u b=0 $ degeneration keeps the common-mode crossover near 30 MHz
+xcmsense ca cms cma VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcmref cb vcm cmb VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcmdiode ca ca VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrefdiode cb cb VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcmmirror vsink ca VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u $ 30 uA
+xsinkcasc vsink vcasc sinkd VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the diode at the sink drain voltage
+xsinkdiode sinkd vsink VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+.ends ota2
