@@ -49,15 +49,26 @@ vbreakn gn s2n dc 0 ac 0 180
 ibreak gn gp dc 0 ac 0
 vcmref vcmref vcm dc 0 ac 0
 
-* summer, loaded by a stand-in for the preamp input (nmos pair w=8u l=0.5u, w=4u l=1u tail at 40 uA)
+* summer, loaded by the preamplifier and its latch-side load
 xsum x1p x1n x2p x2n yp yn vdd 0 summer
-xpinp pdp yp ptail 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpinn pdn yn ptail 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-rploadp vdd pdp 10k
-rploadn vdd pdn 10k
-xptail ptail ptgate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-iptail vdd ptgate 40u
-xptdiode ptgate ptgate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpre yp yn pdp pdn vbn vdd 0 preamp
+cpdp pdp 0 20f
+cpdn pdn 0 20f
+
+* copy of the preamplifier tail at the same gate and drain voltages, for its vdsat
+erepd repd 0 xpre.tail 0 1
+erepg repg 0 xpre.vtail 0 1
+xrep repd repg 0 0 sg13_lv_nmos w=128u l=1u ng=16 as=25.84p ad=24.32p ps=151.4u pd=133.6u
+* A second copy measures the open-loop gain under the summer's resistive load. In the loop
+* above, the b path through integrator 1 loads x2 at low frequency and hides the ota's own gain.
+xgain gip gin gop gon vcm vbn vbp vdd 0 ota2
+lgainp gon gip 1e9
+lgainn gop gin 1e9
+vgain gsp vcm dc 0 ac 0
+cgainp gsp gip 1
+egainn gsn vcm gsp vcm -1
+cgainn gsn gin 1
+xsumgain vcm vcm gop gon gyp gyn vdd 0 summer
 xwire sp sn x1p x1n x2p x2n yp yn 0 0 0 0 0 0 0 0 0 0 0 vbn vbp vcm 0 0 0 0 0 0 0 wires
 
 * With the default 1 uV node tolerance the operating point fails at ss_cold with nan node
@@ -66,8 +77,8 @@ xwire sp sn x1p x1n x2p x2n yp yn 0 0 0 0 0 0 0 0 0 0 0 vbn vbp vcm 0 0 0 0 0 0 
 
 .control
 op
-let vdsat = @n.xptail.nsg13_lv_nmos[vdss]
-let tailmv = 1000*(v(ptail) - vdsat)
+let vdsat = @n.xrep.nsg13_lv_nmos[vdss]
+let tailmv = 1000*(v(xpre.tail) - vdsat)
 echo "tail_mv = $&tailmv"
 
 * differential loop, voltage injection
@@ -94,6 +105,7 @@ let f = real(frequency)
 let tmag = db(t)
 let tph = 180*cph(t)/pi
 let amag = db({$vplot}.a)
+set lplot = $curplot
 
 * last falling 0 dB crossings, interpolated in log frequency
 let pm = -1e30
@@ -116,14 +128,21 @@ while k > 0
   end
   let k = k - 1
 end
-let gain = amag[0]
 if pm > -1e29
   echo "pm_deg = $&pm"
 end
 if gbw > -1e29
   echo "gbw_mhz = $&gbw"
 end
-echo "gain_db = $&gain"
+
+* open-loop gain of the copy at 1 kHz
+alter @ibreak[acmag] = 0
+alter @vgain[acmag] = 0.5
+ac dec 20 1k 10g
+let gain = db((v(gop) - v(gon))/(v(gip) - v(gin)))
+let gain0 = gain[0]
+echo "gain_db = $&gain0"
+alter @vgain[acmag] = 0
 
 * common-mode loop
 * The cmfb loop closes inside the ota, so it is driven through its reference. With a purely

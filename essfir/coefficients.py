@@ -34,6 +34,11 @@ SWING_X2 = 0.30
 C2 = 0.6e-12
 SUMMER_R = 5e3            # R_f1 || R_f2, sets the summing node time constant
 
+# Capacitance that the bank switches and the OTA add across each integrator, taken from the
+# ramps of all eight codes in the trim deck at tt on the schematic. The fixed cap is made
+# smaller by it, so that the mid code lands on the nominal RC.
+BANK_PARASITIC = {"c1": 72e-15, "c2": 19e-15}
+
 TRIM_CODES = 8
 TRIM_LOW = 0.82
 TRIM_RATIO = 1.062
@@ -315,7 +320,9 @@ def write_params(comp, path):
     lines.append(f".param r_f1_w=1u r_f1_l={rppd_length(comp.r_f1, 1e-6) * 1e6:.3f}u")
     lines.append(f".param r_f2_w=1u r_f2_l={rppd_length(comp.r_f2, 1e-6) * 1e6:.3f}u")
     for name, cap in (("c1", comp.c1), ("c2", comp.c2)):
-        sides = [cmim_side(cap * w) * 1e6 for w in comp.trim]
+        parts = cap * comp.trim
+        parts[0] -= BANK_PARASITIC[name]
+        sides = [cmim_side(part) * 1e6 for part in parts]
         lines.append(f".param {name}_base_s={sides[0]:.3f}u {name}_b0_s={sides[1]:.3f}u "
                      f"{name}_b1_s={sides[2]:.3f}u {name}_b2_s={sides[3]:.3f}u")
     ratios = " ".join(f"cdac_ratio{i + 1}={abs(r):.4f}" for i, r in enumerate(comp.cdac))

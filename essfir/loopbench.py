@@ -15,6 +15,7 @@ import time
 from essfir import coefficients, loopmeas
 
 PERIOD = 1 / coefficients.FS
+RAMP = 20e-9
 RELEASE = 50e-9
 STOP = 1.6e-6
 INPUT = 0.25
@@ -63,7 +64,10 @@ LOOP_DECK = """whole macro converting a DC input
 .include {root}/netlist/essfir.sp
 * reltol 1e-3 halves the cpu time of reltol 1e-4 on this deck (500 ns at tt: 177 s against 342 s)
 .option reltol=1e-3
-vdd vdd 0 {{vdd}}
+
+* The supply ramps up with pd held high, as the port table asks. Starting from zero with uic
+* avoids an operating point of the power-down state, which failed at ss_cold.
+vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
 
 * driver follows vcm through its own common-mode settling
 cvcm vcm 0 {vcm_load}
@@ -78,12 +82,12 @@ cinn inn 0 1p
 
 vclk clks 0 pulse(0 {{vdd}} {clk_delay} 100p 100p {clk_high} {period})
 rclk clks clk 50
-vpd pds 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+vpd pds 0 pwl(0 0 {ramp} {{vdd}} {release} {{vdd}} {release_end} 0)
 rpd pds pd 50
 
 * system reference: 0.1 V across an rppd of R_in, so that I_D R_in holds over the resistor
 * corners, copied to the pin by a pmos mirror that cannot pull iref above vdd
-vsrc vsrc 0 {{vdd}}
+vsrc vsrc 0 pwl(0 0 {ramp} {{vdd}})
 vrefv rtop 0 0.1
 xrref rtop rbot 0 rppd w={{r_in_w}} l={{r_in_l}} b=0
 vrefm rbot 0 0
@@ -101,7 +105,7 @@ cready ready 0 20f
 .control
 set num_threads=1
 save v(clk) v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(viref)
-tran 50p {stop} 0 50p
+tran 50p {stop} 0 50p uic
 let clk = v(clk)
 let dout = v(dout)
 let ready = v(ready)
@@ -214,7 +218,7 @@ def main():
     bits = [(code >> i) & 1 for i in range(3)]
     deck = LOOP_DECK.format(half=INPUT * coefficients.FULL_SCALE / 2, release=RELEASE,
                             release_end=RELEASE + 0.1e-9, period=PERIOD, clk_high=PERIOD / 2 - 100e-12,
-                            clk_delay=2e-9, driver_r=DRIVER_TAU / 1e-12, stop=STOP, table=table,
+                            clk_delay=RAMP + 6e-9, ramp=RAMP, driver_r=DRIVER_TAU / 1e-12, stop=STOP, table=table,
                             b0v=bits[0] * vdd, b1v=bits[1] * vdd, b2v=bits[2] * vdd, **common)
     started = time.time()
     _, loop_seconds = run_ngspice(deck, env["folder"], "loop")
