@@ -25,6 +25,18 @@ TRIM_SPAN = (405e-9, 435e-9)
 VCM_LOAD = 2e-12
 DRIVER_TAU = 10e-9
 
+DRIVER = """* driver follows vcm through its own common-mode settling
+cvcm vcm 0 {vcm_load}
+rdrv vcm vcmf {driver_r}
+cdrv vcmf 0 1p
+bdp dp 0 v=v(vcmf)+{half}
+bdn dn 0 v=v(vcmf)-{half}
+rdp dp inp 50
+rdn dn inn 50
+cinp inp 0 1p
+cinn inn 0 1p
+"""
+
 TRIM_DECK = """trim search on the first integrator
 .include {header}
 .include {netlist}
@@ -34,14 +46,7 @@ TRIM_DECK = """trim search on the first integrator
 vdd vdd 0 {{vdd}}
 ven bias_en 0 pwl(0 0 1n 0 1.1n {{vdd}})
 xbias bias_en vbn vbp vcm vdd 0 bias
-cvcm vcm 0 {vcm_load}
-bdp dp 0 v=v(vcm)+{half}
-bdn dn 0 v=v(vcm)-{half}
-rdp dp inp 50
-rdn dn inn 50
-cinp inp 0 1p
-cinn inn 0 1p
-vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+{driver}vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 vt0 t0 0 {{b0*vdd}}
 vt1 t1 0 {{b1*vdd}}
 vt2 t2 0 {{b2*vdd}}
@@ -69,17 +74,7 @@ LOOP_DECK = """whole macro converting a DC input
 * avoids an operating point of the power-down state, which failed at ss_cold.
 vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
 
-* driver follows vcm through its own common-mode settling
-cvcm vcm 0 {vcm_load}
-rdrv vcm vcmf {driver_r}
-cdrv vcmf 0 1p
-bdp dp 0 v=v(vcmf)+{half}
-bdn dn 0 v=v(vcmf)-{half}
-rdp dp inp 50
-rdn dn inn 50
-cinp inp 0 1p
-cinn inn 0 1p
-
+{driver}
 vclk clks 0 pulse(0 {{vdd}} {clk_delay} 100p 100p {clk_high} {period})
 rclk clks clk 50
 vpd pds 0 pwl(0 0 {ramp} {{vdd}} {release} {{vdd}} {release_end} 0)
@@ -199,15 +194,19 @@ def nominal_slope():
     return 2 * TRIM_INPUT / (comp.r_in * comp.c1)
 
 
+def driver(half):
+    return DRIVER.format(vcm_load=VCM_LOAD, driver_r=DRIVER_TAU / 1e-12, half=half)
+
+
 def main():
     env = environment()
     root = os.getcwd()
     vdd = env["vdd"]
-    common = dict(header=env["header"], netlist=env["netlist"], root=root, vcm_load=VCM_LOAD)
+    common = dict(header=env["header"], netlist=env["netlist"], root=root)
 
     timing = dict(stop=TRIM_SPAN[1] + 5e-9, t0=TRIM_SPAN[0], t1=TRIM_SPAN[1],
                   span=TRIM_SPAN[1] - TRIM_SPAN[0])
-    trim = TRIM_DECK.format(half=TRIM_INPUT, release=TRIM_RELEASE,
+    trim = TRIM_DECK.format(driver=driver(TRIM_INPUT), release=TRIM_RELEASE,
                             release_end=TRIM_RELEASE + 0.1e-9, searches=trim_searches(**timing),
                             **common)
     text, trim_seconds = run_ngspice(trim, env["folder"], "trim")
@@ -216,10 +215,11 @@ def main():
 
     table = os.path.join(env["folder"], "loop.txt")
     bits = [(code >> i) & 1 for i in range(3)]
-    deck = LOOP_DECK.format(half=INPUT * coefficients.FULL_SCALE / 2, release=RELEASE,
-                            release_end=RELEASE + 0.1e-9, period=PERIOD, clk_high=PERIOD / 2 - 100e-12,
-                            clk_delay=RAMP + 6e-9, ramp=RAMP, driver_r=DRIVER_TAU / 1e-12, stop=STOP, table=table,
-                            b0v=bits[0] * vdd, b1v=bits[1] * vdd, b2v=bits[2] * vdd, **common)
+    deck = LOOP_DECK.format(driver=driver(INPUT * coefficients.FULL_SCALE / 2), release=RELEASE,
+                            release_end=RELEASE + 0.1e-9, period=PERIOD,
+                            clk_high=PERIOD / 2 - 100e-12, clk_delay=RAMP + 6e-9, ramp=RAMP,
+                            stop=STOP, table=table, b0v=bits[0] * vdd, b1v=bits[1] * vdd,
+                            b2v=bits[2] * vdd, **common)
     started = time.time()
     _, loop_seconds = run_ngspice(deck, env["folder"], "loop")
 
