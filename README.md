@@ -33,7 +33,51 @@ devices, junction areas and estimated wire loads), at the corners of the specifi
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs). No figure here comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/essfir.toml`, run by `make test` on a clean
+clone (13 minutes on 8 cores), and are from the schematic. The comparator offset is the sigma of
+30 mismatch samples at ss_cold.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| power | <= 3.2 mW at tt | 2.08 mW | (1.04) | (3.64) | met |
+| pd_current | <= 1 uA at tt | 0.099 uA | | | met |
+| wake | <= 1000 ns | 546 ns | 515 ns | 539 ns | met |
+| dc_typical | <= 0.02 at tt | 0.0156 | | | met |
+| dc_corners | <= 0.03 | 0.0156 | 0 | 0.0156 | met on the schematic, the FIR DAC is not drawn yet |
+| swing_int1 | >= 150 mV | 426 mV | 385 mV | 491 mV | met |
+| swing_int2 | >= 150 mV | 461 mV | 405 mV | 527 mV | met |
+| pm_int1 | >= 55 deg | 74.0 | 74.2 | 72.1 | met |
+| pm_int2 | >= 55 deg | 77.6 | 82.1 | 73.6 | met |
+| pm_cm_int1 | >= 55 deg | 88.6 | 93.8 | 79.7 | met |
+| pm_cm_int2 | >= 55 deg | 94.1 | 92.5 | 93.2 | met |
+| bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | met |
+| comp_offset | sigma <= 8 mV at ss_cold | | 3.31 mV | | met |
+| sndr | >= 55 dB on the model | | | | pending, no model yet |
+| x1pp_transistors | stretch | 449 mV | (413) | (435) | printed |
+| model agreement | <= 15 % | | | | pending |
+| sequencer rows | 0 failures, slack >= 0 | | | | pending, no bench or flow yet |
+
+The project's own rows hold the blocks to their budgets.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ota1_gbw | >= 250 MHz | 307 | 356 | 284 | met |
+| ota1_gain | >= 50 dB | 53.8 | 56.9 | 51.8 | met |
+| ota2_gbw | >= 130 MHz | 184 | 199 | 181 | met |
+| ota2_gain | >= 40 dB | 50.4 | 53.6 | 48.1 | met |
+| ota2_tail (vds - vdsat) | >= 100 mV | 232 | 123 | 340 | met |
+| preamp_tail (vds - vdsat) | >= 100 mV | 161 | 67 | 253 | missed at ss_cold |
+| comp_delay at 1 mV | <= 1500 ps | 462 | 895 | 316 | met |
+| dac_full_scale | <= 2 % | 0.06 | 1.59 | 1.10 | met |
+| dac_common_mode | <= 5 % | 0.25 | 0.13 | 0.53 | met |
+| dac_clock_to_q | <= 250 ps | 121 | 187 | 87 | met |
+| dac_settling | <= 500 ps | 363 | 394 | 233 | met |
+| bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | met |
+
+Figures in parentheses are printed by the bench at a corner where the row does not apply. The
+loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and took 708 s, 646 s
+and 695 s of CPU for the 1.6 us transient (the trim search adds about 40 s). Both planted faults
+(the OTA1 zero-nulling resistors left out, the bias start-up device removed) were caught.
 
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -65,13 +109,62 @@ reset through a two-flop synchronizer, asserts bias_en after three cycles, holds
 resets for 48 cycles (375 ns) and then releases them and raises ready. The DC window of the rows
 is the 128 cycles from the first rising clock edge after ready.
 
+## Loop coefficients
+
+The target noise transfer function is 1 - 2 cos(theta) z^-1 + z^-2 with its zeros at
+fB/sqrt(3) (1.155 MHz). `essfir/coefficients.py` finds the continuous-time loop for an NRZ pulse
+delayed by half a period by impulse invariance, retunes the feedforward for the 4-tap FIR pulse
+by the method of moments and takes the compensation taps as what the integrating path leaves of
+the target's first four samples. It scales the states for swing and writes `netlist/values.param`.
+
+| Quantity | NRZ loop | FIR loop |
+|---|---|---|
+| feedforward of x1, x2 (loop units) | 1.997, 0.994 | 3.486, 0.983 |
+| direct and compensation taps at delays 1 to 4 | 0.874 | 1.530, 1.405, 1.030, 0.405 |
+
+| Component | Value |
+|---|---|
+| R_in, C1 (per side) | 10 kOhm, 1255 fF at the mid code |
+| R_2, C2 | 69.3 kOhm, 600 fF |
+| R_g (B path) | 364 kOhm |
+| R_f1, R_f2 (summer) | 12.5 kOhm, 8.33 kOhm |
+| I_D (main DAC) | 50 uA, 4 taps of 12.5 uA |
+| compensation taps | 1.092, 1.003, 0.735, 0.289 times iref |
+
+The program's exact state-space simulation of the loop (2^16 samples, -6 dBFS, Blackman window,
+SQNR averaged over four tones across the band because one tone wanders by about 0.5 dB) gives:
+
+| Case | SQNR |
+|---|---|
+| discrete-time, zeros at DC | 54.7 dB |
+| discrete-time, zeros moved | 58.7 dB |
+| FIR loop, nominal | 58.7 dB |
+| RC at 0.81, 1.00, 1.21 of nominal, trimmed (codes 7, 3, 0) | 58.5, 58.6, 58.1 dB |
+| excess loop delay of 0.45 and 0.60 of a period | 58.4, 58.8 dB |
+
+These are quantization-limited figures of the ideal loop, not the model's SNDR, which is not
+built yet.
+
 ## RC trim
 
 The trim code scales both integrating capacitors by the factor in the table. The code for a given
 part is the one that brings R_in C1 nearest to nominal. The loop bench finds it by a search on the
 first integrator's ramp at its corner.
 
-TRIM_TABLE
+| rctrim[2:0] | C1 and C2 relative to nominal | R_in C1 of the part, relative to nominal |
+|---|---|---|
+| 000 | 0.807 | above 1.194 |
+| 001 | 0.869 | 1.112 to 1.194 |
+| 010 | 0.930 | 1.041 to 1.112 |
+| 011 | 0.992 | 0.979 to 1.041 |
+| 100 | 1.052 | 0.924 to 0.979 |
+| 101 | 1.113 | 0.874 to 0.924 |
+| 110 | 1.175 | 0.830 to 0.874 |
+| 111 | 1.236 | below 0.830 |
+
+A base capacitor and three switched bits give these factors, a least-squares fit of geometric
+steps of 6.2 %. The base is made smaller by the capacitance that the switches and the OTA add
+(72 fF on C1, 19 fF on C2), measured on the ramps of the trim deck.
 
 ## Building and testing
 

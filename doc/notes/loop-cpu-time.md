@@ -8,3 +8,8 @@ the step limit alone sets 32,000) and by the cost of each, about 3.4 Newton iter
 A 500 ns slice at tt took 342 s with reltol 1e-4 (the configuration's default for the kit's
 convergence trouble), 177 s with reltol 1e-3 and 162 s with reltol 1e-3 and trapezoidal
 integration. The loop deck now sets reltol 1e-3 and keeps gear.
+
+In the CI run of `make test` the loop took 708 s at tt, 646 s at ss_cold and 695 s at ff_hot,
+plus about 40 s for the trim search, so it is still about 40 % over the 8-minute budget. The
+three corners run in parallel, which keeps the whole sign-off run near 13 minutes on 8 cores.
+The sequencer's 456 MOS are more than half of the devices, and they are the next place to look.
