@@ -33,8 +33,9 @@ devices, junction areas and estimated wire loads), at the corners of the specifi
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs). No figure here comes from an extracted layout or from the model yet.
 
-All figures below come from one `signoff run signoff/essfir.toml`, run by `make test` on a clean
-clone (13 minutes on 8 cores), and are from the schematic. The comparator offset is the sigma of
+All figures below come from `signoff run signoff/essfir.toml`, run by `make test` on a clean
+clone (about 13 minutes of sign-off on 8 cores), and are from the schematic. Two such runs of
+the same netlists gave the same figures. The comparator offset is the sigma of
 30 mismatch samples at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -75,8 +76,9 @@ The project's own rows hold the blocks to their budgets.
 | bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | met |
 
 Figures in parentheses are printed by the bench at a corner where the row does not apply. The
-loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and took 708 s, 646 s
-and 695 s of CPU for the 1.6 us transient (the trim search adds about 40 s). Both planted faults
+loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and took 665 to 708 s,
+622 to 646 s and 658 to 695 s of CPU for the 1.6 us transient over the two runs (the trim search
+adds about 40 s). Both planted faults
 (the OTA1 zero-nulling resistors left out, the bias start-up device removed) were caught.
 
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
