@@ -59,6 +59,7 @@ cpdn pdn 0 20f
 erepd repd 0 xpre.tail 0 1
 erepg repg 0 xpre.vtail 0 1
 xrep repd repg 0 0 sg13_lv_nmos w=128u l=1u ng=16 as=25.84p ad=24.32p ps=151.4u pd=133.6u
+
 * A second copy measures the open-loop gain under the summer's resistive load. In the loop
 * above, the b path through integrator 1 loads x2 at low frequency and hides the ota's own gain.
 xgain gip gin gop gon vcm vbn vbp vdd 0 ota2
@@ -105,7 +106,6 @@ let f = real(frequency)
 let tmag = db(t)
 let tph = 180*cph(t)/pi
 let amag = db({$vplot}.a)
-set lplot = $curplot
 
 * last falling 0 dB crossings, interpolated in log frequency
 let pm = -1e30
