@@ -39,7 +39,8 @@ cinp inp 0 30f
 cinn inn 0 30f
 
 xcmp inp inn ck c cb vbn vdd 0 comparator
-xff1 c ck pd q1 q1b vdd 0 tspc_dff
+* the drawn core's first flip-flop, with its taps off
+xcore c ck pd 0 vdd vcm vcm q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 
 .control
 let vh = 0.5*vsupply

@@ -3,7 +3,6 @@ power-down current of the whole macro with the clock running
 .include netlist/integ1.sp
 .include netlist/integ2.sp
 .include netlist/comparator.sp
-.include netlist/firchain.sp
 .include netlist/sequencer.sp
 .include netlist/essfir.sp
 vdd vdd 0 {vdd}

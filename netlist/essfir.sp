@@ -10,16 +10,12 @@ xint1 inp inn sp sn x1p x1n x2p x2n rst_int rctrim0 rctrim1 rctrim2 vcm vbn vbp 
 xint2 x1p x1n x2p x2n rst_int rctrim0 rctrim1 rctrim2 vcm vbn vbp VDD VSS integ2
 xsum x1p x1n x2p x2n yp yn VDD VSS summer
 
-* quantizer and tap chain
+* quantizer
 xcmp yp yn ck c cb vbn VDD VSS comparator
-xfir c ck pd q1 q1b q2 q2b q3 q3b q4 q4b dout VDD VSS firchain
 
-* main fir dac into the first summing nodes
+* tap chain and main fir dac into the first summing nodes
 xmir iref pd vndac vpdac VDD VSS dac_mirror
-xdac1 sp sn q1 q1b vndac vpdac VDD VSS dac_cell
-xdac2 sp sn q2 q2b vndac vpdac VDD VSS dac_cell
-xdac3 sp sn q3 q3b vndac vpdac VDD VSS dac_cell
-xdac4 sp sn q4 q4b vndac vpdac VDD VSS dac_cell
+xcore c ck pd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout VDD VSS firdac
 
 * compensation dac into the summer, every tap positive
 xcdac1 yp yn q1 q1b vndac vpdac VDD VSS cdac_cell ratio={cdac_ratio1}

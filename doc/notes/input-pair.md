@@ -33,10 +33,19 @@ own output common mode:
 
 tail_mv of the ota1 bench is 232 mV at tt and 340 mV at ff_hot.
 
-The preamplifier cell is not in the project yet. The ota2 bench loads the summer with a stand-in
-(NMOS pair w=8u l=0.5u on a w=4u l=1u tail at 40 uA), and its tail_mv is -15 mV at ss_cold,
-73.9 mV at tt and 160 mV at ff_hot (ota2 bench, schematic). A tail at that current density is in
-the linear region at ss_cold, so the preamplifier needs a tail at the vbn density or below.
+The preamplifier (netlist/preamp.sp) has a pair of w=8u l=0.35u at 20 uA a side, small to hold
+the summing node's time constant near 0.2 ns. Its tail takes a local diode at a sixteenth of the
+vbn density, like the OTAs' tails. The ota2 bench loads the summer with it and reads the tail's
+headroom (tail_mv, row preamp_tail) from a copy of the tail at the same gate and drain voltages.
+
+| Corner (ota2 bench, schematic) | Preamplifier tail vds - vdsat |
+|---|---|
+| tt | 161 mV |
+| ss_cold | 67 mV |
+| ff_hot | 253 mV |
+
+At ss_cold the tail misses the 0.1 V of the rule above, because the small pair's VGS takes the
+rest. The attempts are in the note on the preamplifier tail.
 
 ## Output swing at 1.08 V
 
