@@ -2,7 +2,8 @@
 
 * clock and power-up
 xclk clk pd ck VDD VSS clkbuf
-xseq ck pd bias_en rst_int ready VDD VSS sequencer
+xpor por VDD VSS poweron
+xseq ck pd por bias_en rst_int ready VDD VSS sequencer
 xbias bias_en vbn vbp vcm VDD VSS bias
 
 * loop filter

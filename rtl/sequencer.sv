@@ -1,6 +1,7 @@
 module sequencer (
   input  logic clk,
   input  logic pd,
+  input  logic por,
   output logic bias_en,
   output logic rst_int,
   output logic ready
@@ -15,9 +16,13 @@ module sequencer (
   logic [1:0] release_sync;
   logic [5:0] count;
   logic       done;
+  logic       clear;
 
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  // the power-on clear resets the flops when VDD comes up with pd already low
+  assign clear = pd | por;
+
+  always_ff @(posedge clk or posedge clear) begin
+    if (clear) begin
       release_sync <= '0;
       bias_en      <= 1'b0;
       count        <= '0;
