@@ -2,11 +2,11 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all build netlists venv params sequencer loop test pytest signoff clean
+.PHONY: all build netlists venv params sequencer layout layout-png loop crossings test pytest signoff clean
 
 all: netlists loop
 
-build: params sequencer
+build: params sequencer layout
 
 # the committed netlists are copies of what build/ holds, and [[rebuilt]] holds them equal
 netlists: build
@@ -26,14 +26,40 @@ params: venv
 sequencer:
 	sh synth/build.sh
 
+# klayout.db needs the kit's technology and PCells, which only $(PYTHON_EXE) can load
+PYTHON_EXE ?= $(error PYTHON_EXE is not set, it must name a Python with the klayout module)
+PDK_ROOT ?= $(error PDK_ROOT is not set)
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/firdac.py build/layout/firdac.gds
+
+layout-png: layout
+	klayout -zz -r layout/firdac_png.py -rd source=build/layout/firdac.gds -rd target=doc/firdac-layout.png
+
 loop: venv
 	signoff sim signoff/essfir.toml loop --corner tt
+
+# the block benches and the loop at the crossings of the supply, temperature, process and
+# passive ranges, on the schematics, outside make test
+CROSSINGS := slow_cold_typ,fast_hot_low,ss_bcs,ff_wcs
+
+crossings: venv
+	@status=0; \
+	signoff sim signoff/scratch/crossings.toml ota1 ota2 comp bias pd dac dacref cdac --corner $(CROSSINGS) --schematic -j 3 || status=1; \
+	signoff sim signoff/scratch/crossings.toml loop --corner ss_bcs,ff_wcs --schematic -j 2 || status=1; \
+	exit $$status
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, because the loop's long runs leave cores idle late in essfir
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: build pytest signoff

@@ -6,12 +6,15 @@ comparator offset, hysteresis and delay from the summer's source impedance
 .param ramp=1 voff=0 odrive=0
 .csparam vsupply={vdd} period={tclk} t0={tstart} tr={tramp} span={span}
 
+* reltol 1e-3 takes a run with the extracted core from over 200 s to 49 s at ss_cold, and moves
+* offset, hysteresis and delay by under 1 uV, 1 uV and 0.2 ps
+.option reltol=1e-3
+
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.55*vdd}
 
-* vbn stand-in for the bias block
-ibn vdd vbn 10u
-xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the bias block, enabled, so that the preamplifier current is the corner's own
+xbias vdd vbn vbp vcmbias vdd 0 bias
 
 * clock and power-down
 vclk clks 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk})

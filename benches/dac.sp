@@ -1,59 +1,71 @@
-fir dac: flip-flop chain, four main taps and the reference mirror into the input resistors
+fir dac: drawn core and reference mirror into the input resistors
 .include netlist/values.param
-.include netlist/firchain.sp
+.include netlist/clkbuf.sp
+.include netlist/dac_mirror.sp
 
-.param tclk=7.8125n tdclk=2n
-.csparam vsupply={vdd} period={tclk} tfirst={tdclk+tclk/2}
+.param tclk=7.8125n tdclk=2n tslow=30n
+.csparam vsupply={vdd} period={tclk} tfirst={tdclk+tclk/2} slow={tslow}
+.csparam tstop={tdclk+tclk/2+42*tclk+4*tslow+5n}
+
+* the flip-flops leave a node held by off devices in every static clock state, so the operating
+* point at ss_cold needs a path to ground on every node
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 vcm vcm 0 {0.55*vdd}
 
 * clock, power-down held low so the run starts from a settled mirror
-vclk clks 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk})
+* the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period
+vclk clkf 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk} 42)
+vslow clks clkf pulse(0 {vdd} {tdclk+42*tclk} 100p 100p {tclk/2-100p} {tslow} 5)
 rclk clks clk 50
-vpd pds 0 pulse(0 {vdd} 1 100p 100p 1 2)
+vpd pds 0 0
 rpd pds pd 50
 xclkbuf clk pd ck vdd 0 clkbuf
 * the comparator latch and the sequencer on the same clock
 cck ck 0 60f
 
-* decision pattern, changing 1 ns after each rising edge like the comparator output:
-* 12 ones, 12 zeros, then alternating so that the summing nodes return to vcm
-vpat cs1 0 pwl(0 0
-+ {tdclk+1n+4*tclk} 0 {tdclk+1.1n+4*tclk} {vdd}
-+ {tdclk+1n+16*tclk} {vdd} {tdclk+1.1n+16*tclk} 0)
-valt cs cs1 pulse(0 {vdd} {tdclk+1n+28*tclk} 100p 100p {tclk-100p} {2*tclk})
+* decisions change 1 ns after rising edge n and are taken at falling edge n:
+* 4..15 ones, 16..27 zeros, 28..37 alternating, then zeros with a single one at 42
+.param tc={tdclk+1n}
+vpat cs 0 pwl(0 0
++ {tc+4*tclk} 0 {tc+0.1n+4*tclk} {vdd} {tc+16*tclk} {vdd} {tc+0.1n+16*tclk} 0
++ {tc+28*tclk} 0 {tc+0.1n+28*tclk} {vdd} {tc+29*tclk} {vdd} {tc+0.1n+29*tclk} 0
++ {tc+30*tclk} 0 {tc+0.1n+30*tclk} {vdd} {tc+31*tclk} {vdd} {tc+0.1n+31*tclk} 0
++ {tc+32*tclk} 0 {tc+0.1n+32*tclk} {vdd} {tc+33*tclk} {vdd} {tc+0.1n+33*tclk} 0
++ {tc+34*tclk} 0 {tc+0.1n+34*tclk} {vdd} {tc+35*tclk} {vdd} {tc+0.1n+35*tclk} 0
++ {tc+36*tclk} 0 {tc+0.1n+36*tclk} {vdd} {tc+37*tclk} {vdd} {tc+0.1n+37*tclk} 0
++ {tc+42*tclk} 0 {tc+0.1n+42*tclk} {vdd} {tc+42*tclk+tslow} {vdd} {tc+0.1n+42*tclk+tslow} 0)
 rpat cs c 50
 
-xchain c ck pd q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firchain
+xcore c ck pd vndac vpdac spc snc q1 q1b q2 q2b q3 q3b q4 q4b dout vddcore 0 firdac
 cdout dout 0 100f
+* tap lines run on to the compensation cells
+cq1 q1 0 15f
+cq1b q1b 0 15f
+cq2 q2 0 15f
+cq2b q2b 0 15f
+cq3 q3 0 15f
+cq3b q3b 0 15f
+cq4 q4 0 15f
+cq4b q4b 0 15f
 
-* iref tracks 0.1 V / R_in like the system's V/R reference, and folds back as the pin comes within
-* 0.2 V of VDD
-vref rref 0 0.5
-xref1 rref r1 0 rppd w={r_in_w} l={r_in_l} b=0
-xref2 r1 r2 0 rppd w={r_in_w} l={r_in_l} b=0
-xref3 r2 r3 0 rppd w={r_in_w} l={r_in_l} b=0
-xref4 r3 r4 0 rppd w={r_in_w} l={r_in_l} b=0
-xref5 r4 r5 0 rppd w={r_in_w} l={r_in_l} b=0
-vrefsense r5 0 0
-bref vdd irefpin i=i(vrefsense)*(1-exp(-(v(vdd)-v(irefpin))/50m))
+* system reference: exactly 0.1 V over an rppd of R_in, folding back as the pin comes within 0.2 V
+* of vdd. the loop's pmos copy of it runs 1 to 2 % high at ff_hot, which this row must not judge.
+vref rref 0 0.1
+xref rref rsense 0 rppd w={r_in_w} l={r_in_l} b=0
+vrefsense rsense 0 0
+bref vdd irefs i=i(vrefsense)*(1-exp(-(v(vdd)-v(irefs))/50m))
+viref irefs iref 0
 
-xmirror irefpin pd vndac vpdac vdd 0 dac_mirror
+xmirror iref pd vndac vpdac vddcore 0 dac_mirror
+cvndac vndac 0 25f
+cvpdac vpdac 0 25f
 
-* taps, each with its own ammeters
-xtap1 sp1 sn1 q1 q1b vndac vpdac vdd 0 dac_cell
-xtap2 sp2 sn2 q2 q2b vndac vpdac vdd 0 dac_cell
-xtap3 sp3 sn3 q3 q3b vndac vpdac vdd 0 dac_cell
-xtap4 sp4 sn4 q4 q4b vndac vpdac vdd 0 dac_cell
-vsp1 sp sp1 0
-vsn1 sn sn1 0
-vsp2 sp sp2 0
-vsn2 sn sn2 0
-vsp3 sp sp3 0
-vsn3 sn sn3 0
-vsp4 sp sp4 0
-vsn4 sn sn4 0
+* ammeters at the core's pins, ahead of the summing-node pole
+vsp sp spc 0
+vsn sn snc 0
 
 * first integrator's input node: R_in to the input held at vcm, plus the summing-node capacitance
 xrinp sp rinp 0 rppd w={r_in_w} l={r_in_l} b=0
@@ -63,97 +75,197 @@ vrinn vcm rinn 0
 csp sp 0 0.5p
 csn sn 0 0.5p
 
-.control
-tran 20p 350n
-let vh = 0.5*vsupply
+* the summing nodes are held at vcm from the alternating stretch on, as the first integrator holds
+* them, because the core's 0.4 pF on each pin otherwise turns their motion into microamperes
+.param thold={tdclk+tclk/2+28*tclk}
+vhold hold 0 pwl(0 0 {thold} 0 {thold+0.1n} 1)
+shp sp vcm hold 0 holdswitch
+shn sn vcm hold 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* settled states: all taps high before falling edge 16, all low before edge 28
-let tones = tfirst + 16*period - 0.3n
-let tzeros = tfirst + 28*period - 0.3n
-let itap1 = i(vsp1) - i(vsn1)
-let itap2 = i(vsp2) - i(vsn2)
-let itap3 = i(vsp3) - i(vsn3)
-let itap4 = i(vsp4) - i(vsn4)
-let idiff = i(vrinp) - i(vrinn)
-let icm = i(vrinp) + i(vrinn)
+.control
+save v(vcm) v(sp) v(sn) v(ck) v(q1) v(q4) i(vsp) i(vsn) i(vrinp) i(vrinn) i(vddcore) i(vdd) i(viref)
+tran 20p $&tstop
+let vh = 0.5*vsupply
+let ip = i(vsp)
+let in = i(vsn)
+let idiff = ip - in
+let icm = ip + in
 let rp = (v(vcm) - v(sp))/i(vrinp)
 let rn = (v(vcm) - v(sn))/i(vrinn)
-meas tran rpones find rp at=$&tones > /dev/null
-meas tran rnzeros find rn at=$&tzeros > /dev/null
-meas tran dones find idiff at=$&tones > /dev/null
-meas tran dzeros find idiff at=$&tzeros > /dev/null
-meas tran cmones find icm at=$&tones > /dev/null
-meas tran cmzeros find icm at=$&tzeros > /dev/null
-meas tran a1 find itap1 at=$&tones > /dev/null
-meas tran a2 find itap2 at=$&tones > /dev/null
-meas tran a3 find itap3 at=$&tones > /dev/null
-meas tran a4 find itap4 at=$&tones > /dev/null
-meas tran b1 find itap1 at=$&tzeros > /dev/null
-meas tran b2 find itap2 at=$&tzeros > /dev/null
-meas tran b3 find itap3 at=$&tzeros > /dev/null
-meas tran b4 find itap4 at=$&tzeros > /dev/null
 
-let rin = (rpones + rnzeros)/2
-let ifs = (dones - dzeros)/2
-if ifs > 0
-  let fs_err_pct = 100*abs(ifs*rin/0.5 - 1)
+* full scale and common mode: all taps one way before falling edge 16, the other before edge 28
+let tones = tfirst + 16*period - 0.3n
+let tzeros = tfirst + 28*period - 0.3n
+let measured = 1
+let statics = vector(8)
+let k = 0
+while k < 8
+  let sample = 1
+  if k = 0
+    meas tran sample find rp at=$&tones > /dev/null
+  end
+  if k = 1
+    meas tran sample find rn at=$&tzeros > /dev/null
+  end
+  if k = 2
+    meas tran sample find ip at=$&tones > /dev/null
+  end
+  if k = 3
+    meas tran sample find in at=$&tones > /dev/null
+  end
+  if k = 4
+    meas tran sample find ip at=$&tzeros > /dev/null
+  end
+  if k = 5
+    meas tran sample find in at=$&tzeros > /dev/null
+  end
+  if k = 6
+    meas tran sample find icm at=$&tones > /dev/null
+  end
+  if k = 7
+    meas tran sample find icm at=$&tzeros > /dev/null
+  end
+  if sample = 1
+    let measured = 0
+  end
+  let statics[k] = sample
+  let k = k + 1
+end
+let rin = (statics[0] + statics[1])/2
+let ipones = statics[2]
+let inones = statics[3]
+let ipzeros = statics[4]
+let inzeros = statics[5]
+let ifs = ((ipones - inones) - (ipzeros - inzeros))/2
+let idac = 0.5/rin
+if measured = 1 & ifs > 0
+  let fs_err_pct = 100*abs(ifs/idac - 1)
   echo "fs_err_pct = $&fs_err_pct"
-
-  let span = vector(4)
-  let span[0] = (a1 - b1)/2
-  let span[1] = (a2 - b2)/2
-  let span[2] = (a3 - b3)/2
-  let span[3] = (a4 - b4)/2
-  let tap_mismatch_pct = 100*vecmax(abs(span/mean(span) - 1))
-  echo "tap_mismatch_pct = $&tap_mismatch_pct"
-
-  let cm_err_pct = 100*abs(cmones)/ifs
-  if abs(cmzeros) > abs(cmones)
-    let cm_err_pct = 100*abs(cmzeros)/ifs
+  let cm_err_pct = 100*abs(statics[6])/ifs
+  if abs(statics[7]) > abs(statics[6])
+    let cm_err_pct = 100*abs(statics[7])/ifs
   end
   echo "cm_err_pct = $&cm_err_pct"
 end
 
-* single-tap steps in the balanced part: q1 rises after edge 40, falls after edge 41
-let e40 = tfirst + 40*period - 1n
-let e41 = tfirst + 41*period - 1n
-let tck40 = -1
-let tck41 = -1
-let tq40 = -1
-let tq41 = -1
-meas tran tck40 when v(ck)=$&vh fall=1 from=$&e40 > /dev/null
-meas tran tck41 when v(ck)=$&vh fall=1 from=$&e41 > /dev/null
-meas tran tq40 when v(q1)=$&vh rise=1 from=$&tck40 > /dev/null
-meas tran tq41 when v(q1)=$&vh fall=1 from=$&tck41 > /dev/null
-if tck40 > 0 & tck41 > 0 & tq40 > 0 & tq41 > 0
-  let clkq_ps = 1e12*(tq40 - tck40)
-  if tq41 - tck41 > tq40 - tck40
-    let clkq_ps = 1e12*(tq41 - tck41)
+* clock to q1 late in the alternating stretch: q1 rises at falling edge 36 and falls at 37
+let e36 = tfirst + 36*period - 1n
+let e37 = tfirst + 37*period - 1n
+let tck36 = -1
+let tck37 = -1
+let tq36 = -1
+let tq37 = -1
+meas tran tck36 when v(ck)=$&vh fall=1 from=$&e36 > /dev/null
+meas tran tck37 when v(ck)=$&vh fall=1 from=$&e37 > /dev/null
+meas tran tq36 when v(q1)=$&vh rise=1 from=$&tck36 > /dev/null
+meas tran tq37 when v(q1)=$&vh fall=1 from=$&tck37 > /dev/null
+if tck36 > 0 & tck37 > 0 & tq36 > tck36 & tq37 > tck37
+  let clkq_ps = 1e12*(tq36 - tck36)
+  if tq37 - tck37 > tq36 - tck36
+    let clkq_ps = 1e12*(tq37 - tck37)
   end
   echo "clkq_ps = $&clkq_ps"
+end
 
-* settling of tap 1 within 1 % of its step, from q1 crossing half supply
-  let tbefore = tck40 - 0.2n
-  let tend40 = tck40 + period - 0.3n
-  let tend41 = tck41 + period - 0.3n
-  meas tran i40a find itap1 at=$&tbefore > /dev/null
-  meas tran i40b find itap1 at=$&tend40 > /dev/null
-  meas tran i41b find itap1 at=$&tend41 > /dev/null
-  let band40 = 0.01*abs(i40b - i40a)
-  let band41 = 0.01*abs(i41b - i40b)
-  let dev40 = abs(itap1 - i40b)
-  let dev41 = abs(itap1 - i41b)
-  let ts40 = -1
-  let ts41 = -1
-  meas tran ts40 when dev40=$&band40 fall=last from=$&tq40 to=$&tend40 > /dev/null
-  meas tran ts41 when dev41=$&band41 fall=last from=$&tq41 to=$&tend41 > /dev/null
-  if ts40 > 0 & ts41 > 0
-    let settle_ps = 1e12*(ts40 - tq40)
-    if ts41 - tq41 > ts40 - tq40
-      let settle_ps = 1e12*(ts41 - tq41)
+* settling of a single tap: tap 1 stepping up as the walking one enters and tap 4 stepping down
+* as it leaves, the only edges at which one tap moves alone, timed from its q crossing half supply
+let tenter = tfirst + 42*period - 1n
+let tleave = tfirst + 42*period + 4*slow - 1n
+let tckenter = -1
+let tckleave = -1
+let tqenter = -1
+let tqleave = -1
+meas tran tckenter when v(ck)=$&vh fall=1 from=$&tenter > /dev/null
+meas tran tckleave when v(ck)=$&vh fall=1 from=$&tleave > /dev/null
+meas tran tqenter when v(q1)=$&vh rise=1 from=$&tckenter > /dev/null
+meas tran tqleave when v(q4)=$&vh fall=1 from=$&tckleave > /dev/null
+if tckenter > 0 & tckleave > 0 & tqenter > tckenter & tqleave > tckleave
+  let band = 0.01*ifs/2
+  let settled = 1
+  let settles = vector(2)
+  let k = 0
+  while k < 2
+    let tq = tqenter
+    let tend = tq + slow - 2n
+    if k = 1
+      let tq = tqleave
+      let tend = tstop - 0.5n
     end
+    let ifinal = 1
+    meas tran ifinal find idiff at=$&tend > /dev/null
+    let deviation = abs(idiff - ifinal)
+    let tsettle = -1
+    meas tran tsettle when deviation=$&band fall=last from=$&tq to=$&tend > /dev/null
+    let settles[k] = tsettle - tq
+    if tsettle < tq | ifinal = 1
+      let settled = 0
+    end
+    let k = k + 1
+  end
+  if settled = 1 & measured = 1 & band > 0
+    let settle_ps = 1e12*vecmax(settles)
     echo "settle_ps = $&settle_ps"
   end
+end
+
+* walking one: q1..q4 high in turn from falling edge 42 to 46
+* the summing-node swing at each change kicks vndac by a few mV, which takes tens of ns to fade,
+* so a tap is read as its share of the sinks on both sides in its own period, times the static
+* full scale. the returns are taken from the static states.
+let iretp = -ipzeros
+let iretn = -inones
+let wall = ipones + iretp
+let weights = vector(4)
+let k = 0
+while k < 4
+  let tstop = tfirst + 42*period + (k + 1)*slow - 0.2n
+  let tstart = tstop - 1n
+  let ipwalk = 1
+  let inwalk = 1
+  meas tran ipwalk avg ip from=$&tstart to=$&tstop > /dev/null
+  meas tran inwalk avg in from=$&tstart to=$&tstop > /dev/null
+  if ipwalk = 1 | inwalk = 1
+    let measured = 0
+  end
+  let share = (ipwalk + iretp)/(ipwalk + iretp + inwalk + iretn)
+  let weights[k] = share*wall/(idac/4)
+  let k = k + 1
+end
+if measured = 1 & wall > 0
+  let weight1 = weights[0]
+  let weight2 = weights[1]
+  let weight3 = weights[2]
+  let weight4 = weights[3]
+  echo "weight1 = $&weight1"
+  echo "weight2 = $&weight2"
+  echo "weight3 = $&weight3"
+  echo "weight4 = $&weight4"
+
+* a unit's sigma(I)/I from tap 1 against the mean of four: sqrt(5) for five units a tap, sqrt(4/3)
+* for a deviation from a mean that contains it
+  let unit_dev_pct = 100*(weight1/mean(weights) - 1)*sqrt(5*4/3)
+  echo "unit_dev_pct = $&unit_dev_pct"
+end
+
+* supply of the core and mirror over the alternating stretch, iref apart
+let talt = tfirst + 28*period
+let tstep = tfirst + 38*period
+let icore = -i(vddcore)
+let iclock = -i(vdd)
+let corecurrent = 0
+let clockcurrent = 0
+let refcurrent = 0
+meas tran corecurrent avg icore from=$&talt to=$&tstep > /dev/null
+meas tran clockcurrent avg iclock from=$&talt to=$&tstep > /dev/null
+meas tran refcurrent avg i(viref) from=$&talt to=$&tstep > /dev/null
+if corecurrent > 0 & clockcurrent > 0 & refcurrent > 0
+  let core_mirror_ua = 1e6*corecurrent
+  let iref_ua = 1e6*refcurrent
+  let clkbuf_ua = 1e6*clockcurrent
+  echo "core_mirror_ua = $&core_mirror_ua"
+  echo "iref_ua = $&iref_ua"
+  echo "clkbuf_ua = $&clkbuf_ua"
 end
 .endc
 .end

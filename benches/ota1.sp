@@ -6,10 +6,8 @@ ota1 loop gain under load
 * supplies and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.55*vdd}
-ibn vdd vbn 10u
-xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibp vbp 0 10u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the bias block, enabled, so that the ota currents are the corner's own
+xbias vdd vbn vbp vcmbias vdd 0 bias
 
 * trim code 100
 vt2 t2 0 {vdd}
@@ -35,9 +33,16 @@ xrnn sn 0 x1p 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xrpn sn vdd x1p vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdut gp gn x1p x1n vcmref vbn vbp vdd 0 ota1
 
-* main dac output capacitance
-cdacp sp 0 50f
-cdacn sn 0 50f
+* main dac, the drawn core with its taps static and its currents on, for the load on sp and sn
+* the extracted core with its currents off found no operating point at ss_cold
+vref rref 0 0.1
+xrref rref rbot 0 rppd w={r_in_w} l={r_in_l} b=0
+vrefm rbot 0 0
+fref pref 0 vrefm 1
+xpref pref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
+xpout iref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
+xmir iref 0 vndac vpdac vdd 0 dac_mirror
+xcore 0 0 0 vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 
 * loop break at the ota inputs
 vbreakp gp sp dc 0 ac 0
@@ -121,7 +126,9 @@ while k > 0
   let k = k - 1
 end
 let gain = amag[0]
+* cph unwraps from the lowest frequency, which can leave the margin a whole turn off
 if pm > -1e29
+  let pm = pm - 360*floor((pm + 180)/360)
   echo "pm_deg = $&pm"
 end
 if gbw > -1e29
@@ -152,6 +159,7 @@ while k > 0
 end
 
 if cmpm > -1e29
+  let cmpm = cmpm - 360*floor((cmpm + 180)/360)
   echo "cm_pm_deg = $&cmpm"
 end
 .endc

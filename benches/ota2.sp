@@ -6,10 +6,8 @@ ota2 loop gain under load
 * supplies and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.55*vdd}
-ibn vdd vbn 10u
-xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibp vbp 0 10u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the bias block, enabled, so that the ota currents are the corner's own
+xbias vdd vbn vbp vcmbias vdd 0 bias
 
 * trim code 100
 vt2 t2 0 {vdd}
@@ -128,7 +126,9 @@ while k > 0
   end
   let k = k - 1
 end
+* cph unwraps from the lowest frequency, which can leave the margin a whole turn off
 if pm > -1e29
+  let pm = pm - 360*floor((pm + 180)/360)
   echo "pm_deg = $&pm"
 end
 if gbw > -1e29
@@ -167,6 +167,7 @@ while k > 0
 end
 
 if cmpm > -1e29
+  let cmpm = cmpm - 360*floor((cmpm + 180)/360)
   echo "cm_pm_deg = $&cmpm"
 end
 .endc

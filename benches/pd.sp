@@ -5,6 +5,10 @@ power-down current of the whole macro with the clock running
 .include netlist/comparator.sp
 .include netlist/sequencer.sp
 .include netlist/essfir.sp
+* reltol 1e-3 as in the loop deck: at 1e-4 the extracted core took four times the newton iterations
+* a time point in power-down, and the run passed 30 minutes
+.option reltol=1e-3
+
 vdd vdd 0 {vdd}
 
 cvcm vcm 0 2p

@@ -100,7 +100,9 @@ now. A cover marked pending is listed in ``signoff/pending`` until it runs.
 Second review
 -------------
 
-Two cases were found later by reading the plan and the specification.
+Findings 12 to 16 come from a second review, which read the whole plan with the first cut's
+netlists and notes and worked cases through the drawn core, the model and the sequencer's checks.
+Cases 17 and 18 were found by reading the plan and the specification against the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -112,15 +114,60 @@ Two cases were found later by reading the plan and the specification.
      - Fix
      - Covered by
    * - 12
+     - The integrator resets are released 375 ns after pd falls, but the DAC reference comes
+       within 10 % of its current only after 370 to 390 ns and within 1 % after 520 to 580 ns,
+       so the loop starts with its DAC low.
+     - medium
+     - The reference mirror powers up faster, so that the main and compensation DAC currents
+       settle within 1 % before the release at every corner.
+     - dacref bench, row dac_reference_settling (at most 375 ns) at every corner; row wake.
+   * - 13
+     - Extraction keeps every drawn device, so a finger-by-finger return array and a split sink
+       array grow the loop from about 850 MOS and push its CPU time up.
+     - medium
+     - Each side of each tap's return is drawn as one multi-finger device in common-centroid
+       order, and the loop's CPU time is measured with the core extracted before the layout is
+       frozen. Magic still extracts the 25 fingers of a return as 25 devices, 389 in the core.
+     - loop bench figure ``cpu_s`` with the core extracted, at each corner.
+   * - 14
+     - Inside the core the taps share sp and sn, so a per-tap ammeter is gone and the old
+       pattern gave two equations for four tap weights.
+     - medium
+     - The dac bench's pattern ends with a walking one, so that each of the four following
+       periods carries one tap's weight, and a unit's random sigma comes from 30 mismatch
+       samples at tt. The second integrator's ramp in the trim deck comes with the model.
+     - dac bench figures ``weight1`` to ``weight4``; row dac_tap_mismatch. The trim deck's
+       second ramp is pending with the model.
+   * - 15
+     - A unit wired to the wrong tap stays in the full-scale sum, and a DC current on a
+       capacitance-only extraction equals the schematic's, so the drawn core's row sees neither
+       the layout nor its fault.
+     - medium
+     - The layout fault is caught by LVS, and the rows on clock-to-q and tap settling are judged
+       on the extracted core.
+     - fault ``firdac_unit_next_tail`` (fails lvs); rows dac_clock_to_q and dac_settling in
+       ``signoff/firdac.toml``.
+   * - 16
+     - Five units a tap cannot be centred on two rows of ten, so every tap's centroid is off by
+       at least a tenth of a pitch.
+     - low
+     - Three rows of seven with the centre slot a dummy, inside a ring of dummies. Each tap's
+       five slots sum to zero in both directions. Rotations and mirror images of one tap cannot
+       tile the grid, so two taps were found by a search of the centred sets.
+     - an assertion in ``layout/firdac.py`` before it draws; LVS; the layout plot.
+   * - 17
      - vcm is high impedance and is low in power-down. With 20 pF on vcm outside and a 15 kOhm
        divider, the driver's common mode settles in about 0.9 us and wake-up is missed.
      - medium
      - The port table limits the load on vcm to 2 pF and the driver's common-mode settling to a
        10 ns time constant, and the loop bench drives the inputs through both.
      - loop bench (driver model), row wake.
-   * - 13
-     - VDD rising with pd tied low leaves the sequencer's flops in arbitrary states, so ready can
-       be high with the bias off.
+   * - 18
+     - VDD rising with pd held low leaves the sequencer's flops in states set by mismatch. In
+       three of eight mismatch samples at tt ready rose within 105 ns, before the bias had
+       settled, and a flop that comes up with done set keeps ready high.
      - medium
-     - The port table requires pd to be held high while VDD and clk come up.
-     - not covered by a bench yet; listed in ``signoff/pending``.
+     - A power-on clear joins pd at the sequencer's reset. It covers supply ramps up to about
+       300 ns, so the port table still asks for pd high while a slower supply comes up.
+     - powerup bench, rows power_up_pd_low (every corner) and power_up_pd_low_mismatch (eight
+       samples at tt).

@@ -17,15 +17,16 @@ xpdhold mid pdq VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u
 xtail tail vtail VSS VSS sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ 80 uA, 0.1 V in saturation at ss_cold
 xinp dp inp tail VSS sg13_lv_nmos w=40u l=0.5u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ 40 uA each, wide for vgs headroom at ss_cold
 xinn dn inn tail VSS sg13_lv_nmos w=40u l=0.5u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
-xloadp dp mid VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ diodes for cm through mid, sources for dm
-xloadn dn mid VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xloadp dp mid VDD VDD sg13_lv_pmos w=7.7u l=0.5u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u $ diodes for cm through mid, sources for dm, narrowed from 8u as the pair was widened
+xloadn dn mid VDD VDD sg13_lv_pmos w=7.7u l=0.5u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u
 xmidp dp mid VSS rhigh w=0.5u l=68u b=0 $ 200 kohm
 xmidn dn mid VSS rhigh w=0.5u l=68u b=0
-* The cross-coupled pair cancels about half of the first-stage conductance for about 5 dB
-* of gain. Do not widen it, because at twice this width the stage comes close to latching
-* at ss_cold.
-xposp dp dn VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xposn dn dp VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The cross-coupled pair cancels 50 to 70 % of the first-stage conductance over the corners,
+* which holds the gain above 50 dB hot at 1.08 V. Do not widen it further, because at 1.2u it
+* cancels 85 to 90 % cold and the stage comes close to latching. The loads lost the width that
+* the pair gained, so each first-stage node keeps 8.6u of PMOS and x1 keeps its common mode.
+xposp dp dn VDD VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ widened from 0.6u for gain hot at 1.08 V
+xposn dn dp VDD VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * output stage
 xoutp outp dp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 8 times the load, 300 uA

@@ -99,8 +99,9 @@ Rows not met or not built are listed with their reasons in `signoff/pending`, wh
 
 The load on vcm outside the macro must not exceed 2 pF, and the driver's common mode must follow
 vcm with a time constant of 10 ns or less, so that the inputs settle before the resets are
-released. pd must be held high while VDD and clk come up, because the sequencer's flops have no
-other reset.
+released. pd should be held high while VDD and clk come up. A power-on clear resets the sequencer
+when the supply rises within about 300 ns with pd low, but a slower supply can leave its flops in
+any state.
 
 ## Power-down and wake-up
 
@@ -108,7 +109,11 @@ In power-down the clock buffer holds the internal clock low, the bias and its st
 the OTA tails and the vcm divider are open, the DAC reference is cut from iref by a series switch
 and every dynamic node of the flip-flops is pulled to a rail. When pd falls the sequencer leaves
 reset through a two-flop synchronizer, asserts bias_en after three cycles, holds the integrator
-resets for 48 cycles (375 ns) and then releases them and raises ready. The DC window of the rows
+resets for 48 cycles (375 ns) and then releases them and raises ready. For about 130 ns after pd
+falls the DAC reference mirror runs its gate lines at six times their current, so that the main
+and compensation DAC currents are within 1 % of their final values 200 to 280 ns after pd falls,
+before the release. The sequencer's reset is pd or the power-on clear, which holds it for about
+36 ns after a fast supply ramp. The DC window of the rows
 is the 128 cycles from the first rising clock edge after ready.
 
 ## Loop coefficients
@@ -177,8 +182,11 @@ is signed off. Python packages (numpy, scipy, control, matplotlib, pytest) are i
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generated netlists (loop values, sequencer) from source, copies them over the committed ones and runs the loop bench at tt |
-| `make test` | builds into `build/`, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | builds the generated netlists (loop values, sequencer) and the drawn core's GDS from source, copies the netlists over the committed ones and runs the loop bench at tt |
+| `make layout` | draws the FIR DAC core into `build/layout/firdac.gds` with the kit's PCells (`$PYTHON_EXE`, which has the klayout module) |
+| `make layout-png` | writes the layout plot `doc/firdac-layout.png` |
+| `make crossings` | runs the block benches and the loop at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
+| `make test` | builds into `build/`, runs the tests, then `signoff run` on each configuration in `signoff/` (essfir and firdac), and prints `signoff/pending` |
 | `signoff sim signoff/essfir.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -188,9 +196,10 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Path | Contents |
 |---|---|
 | `netlist/` | one block a file, hand-written SPICE; `values.param` and `sequencer.sp` are generated |
+| `layout/` | the klayout.db script of the drawn FIR DAC core and its plot script |
 | `benches/` | ngspice decks, one a bench |
 | `essfir/` | coefficient synthesis, the loop bench and its measurement |
 | `rtl/`, `synth/` | the power-up sequencer and its synthesis to kit standard cells |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (essfir, of kind models, and firdac, the drawn core, of kind analog), the locked limits and the pending list; `scratch/` holds the crossings configuration, which CI does not run |
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `doc/` | the design review table and design notes |

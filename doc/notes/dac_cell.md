@@ -1,8 +1,53 @@
-# DAC cell settling
+# Main DAC tap
 
-A main tap sinks 12.5 uA through a self-cascode stack (five mirror units) and a switch pair, and two
-PMOS returns of 6.25 uA feed sp and sn. The drivers have a strong pull-up and a weak pull-down, so
-that both switches are briefly on at each change and the tail always has a path.
+A main tap is the subcircuit firdac_tap in netlist/firdac.sp, the drawn core's schematic. It sinks
+12.5 uA through five sink units (firdac_unit, each its own self-cascode stack so that it keeps its
+own mismatch) and a switch pair of 2u/0.13u, and two PMOS returns of 25 fingers of 1u/6u feed
+6.25 uA to sp and sn. The drivers have a strong pull-up and a weak pull-down, so that both switches
+are briefly on at each change and the tail always has a path. The four taps share sp and sn inside
+the core.
+
+## Testbench
+
+The dac bench clocks firdac at 128 MHz with the schematic mirror and clock buffer. The reference is
+exactly 0.1 V over an rppd of R_in with finite compliance to VDD. Each summing node is loaded by
+R_in returned to vcm and 0.5 pF, and the core's current is read at its pins. From the alternating
+stretch on, a bench switch holds sp and sn at vcm, as the first integrator does, because the core
+puts about 0.4 pF on each pin and the summing nodes' motion would otherwise add microamperes of
+displacement current.
+
+| Figure | Stretch of the pattern |
+|---|---|
+| fs_err_pct, cm_err_pct | the last period of 12 ones and of 12 zeros, into R_in |
+| clkq_ps | falling edges 36 and 37 of the alternating stretch |
+| weight1 to weight4 | a walking one at the end, on a 30 ns clock |
+| settle_ps | the walking one's first edge (tap 1 alone rising) and last edge (tap 4 alone falling) |
+| unit_dev_pct | tap 1 against the mean of the four weights, scaled by sqrt(5) and sqrt(4/3) to one unit |
+
+The tails kick vndac by up to 5 mV at each change, which fades in 25 to 35 ns, so each weight is
+read as the tap's share of the sinks on both sides in its own period, times the static full scale.
+
+| Corner (dac bench) | fs_err_pct | cm_err_pct | clkq_ps | settle_ps | weights 1 to 4 |
+|---|---|---|---|---|---|
+| tt, extracted core | 0.16 | 0.17 | 152 | 1100 | 0.989 each |
+| ss_cold, extracted core | 1.67 | 0.21 | 236 | 1379 | 0.971 each |
+| ff_hot, extracted core | 1.00 | 0.61 | 109 | 677 | 1.003 each |
+| tt, schematic core | 0.09 | 0.22 | 130 | 704 | 0.990 each |
+
+## Reference and summing-node errors of the bench
+
+The first version of this bench fed iref through the loop bench's PMOS copy of the system
+reference, whose two devices sit at different drain voltages. It ran 1.8 % high at ff_hot and gave
+a full scale of 2.77 %, over the 2 % row, where the exact reference gives 1.00 %. It also read the
+weights with the summing nodes free, and tap 1 then came out 0.6 to 0.85 % below the others on the
+extracted core. With the nodes held the four weights agree within 0.01 %.
+
+## Settling
+
+A single tap's step at the core's pins settles within 1 % of its size only after 0.7 ns on the
+schematic core and 0.7 to 1.4 ns on the extracted core, against the 500 ps budget. The first cut
+read 233 to 394 ps from tap 1's own ammeter through R_in, which the shared pins of the drawn core
+no longer allow. The row stays open until the cell is reworked.
 
 ## Failures
 
@@ -14,17 +59,18 @@ that the tail stayed still. Its cascode source on the side that was off floated 
 vndac - Vt, and at each change that charge had to be pulled off by the sink current, which gave
 settle_ps of 5.4 ns to 5.6 ns at all three corners.
 
-## Fix
+The cell went back to one cascode under the switches, and settling is measured in an alternating
+stretch, where the taps cancel and sp and sn sit at vcm, as they do at the first integrator's
+inputs. With a separate ammeter on each tap (first cut, schematic, dac bench) the figures were:
 
-The cell went back to one cascode under the switches. The bench now measures settling in an
-alternating stretch, where the taps cancel and sp and sn sit at vcm, as they do at the first
-integrator's inputs. Full scale and common mode are still measured with all taps one way, where
-the summing nodes sit 0.25 V either side of vcm.
-
-| Corner (dac bench, schematic) | settle_ps | clkq_ps | fs_err_pct | cm_err_pct |
+| Corner | settle_ps | clkq_ps | fs_err_pct | cm_err_pct |
 |---|---|---|---|---|
 | tt | 363 | 121 | 0.06 | 0.25 |
 | ss_cold | 394 | 187 | 1.59 | 0.13 |
 | ff_hot | 233 | 87 | 1.10 | 0.53 |
 
-Eight mismatch samples of the bench at tt gave a unit sigma(I)/I of 0.49 %.
+Eight mismatch samples of that bench at tt gave a unit sigma(I)/I of 0.49 %.
+
+The first walking one ran on the 128 MHz clock and read the current through R_in. The 5 ns pole
+of the summing nodes and the vndac kick gave weights of 0.70 to 1.04 at tt (extracted core), so
+the bench now reads the core's pins and runs the walking one on a 30 ns clock.
