@@ -37,3 +37,7 @@ The first two rows are from the crossings configuration, the last three from the
 configuration, each before and after the change on the same bench (schematic, trim code 100). Phase
 margin moved by less than 1 degree, GBW by less than 2 MHz and the OTA2 tail headroom by less than
 0.1 mV at the sign-off corners.
+
+These figures are from the ota1 bench while it still biased the OTAs from ideal 10 uA sources.
+With the bias block in the bench the gain at ff, 1.08 V, 85 C is 50.0 dB (crossings run,
+schematic), and the own row ota1_gain_low_supply holds that case at ff_hot and 1.08 V.
