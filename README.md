@@ -28,60 +28,67 @@ iref -> DAC reference mirror (opened in power-down)
 
 ## Results
 
-Figures are from `signoff sim` and `signoff run` on the schematic (hand-written SPICE with kit
-devices, junction areas and estimated wire loads), at the corners of the specification: tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
-85 C, bcs). No figure here comes from an extracted layout or from the model yet.
+All figures below come from one clean-clone run of `make test` (`signoff run` of
+`signoff/essfir.toml` and `signoff/firdac.toml`, about 50 minutes on 8 cores), at the corners of
+the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
+ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
+layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
+cdac and powerup. Every other block is its schematic (hand-written SPICE with kit devices,
+junction areas and estimated wire loads between blocks). No figure comes from the model yet.
 
-All figures below come from `signoff run signoff/essfir.toml`, run by `make test` on a clean
-clone (about 13 minutes of sign-off on 8 cores), and are from the schematic. Two such runs of
-the same netlists gave the same figures. The comparator offset is the sigma of
-30 mismatch samples at ss_cold.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| power | <= 3.2 mW at tt | 2.08 mW | (1.04) | (3.64) | met |
-| pd_current | <= 1 uA at tt | 0.099 uA | | | met |
-| wake | <= 1000 ns | 546 ns | 515 ns | 539 ns | met |
-| dc_typical | <= 0.02 at tt | 0.0156 | | | met |
-| dc_corners | <= 0.03 | 0.0156 | 0 | 0.0156 | met on the schematic, the FIR DAC is not drawn yet |
-| swing_int1 | >= 150 mV | 426 mV | 385 mV | 491 mV | met |
-| swing_int2 | >= 150 mV | 461 mV | 405 mV | 527 mV | met |
-| pm_int1 | >= 55 deg | 74.0 | 74.2 | 72.1 | met |
-| pm_int2 | >= 55 deg | 77.6 | 82.1 | 73.6 | met |
-| pm_cm_int1 | >= 55 deg | 88.6 | 93.8 | 79.7 | met |
-| pm_cm_int2 | >= 55 deg | 94.1 | 92.5 | 93.2 | met |
-| bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | met |
-| comp_offset | sigma <= 8 mV at ss_cold | | 3.31 mV | | met |
-| sndr | >= 55 dB on the model | | | | pending, no model yet |
-| x1pp_transistors | stretch | 449 mV | (413) | (435) | printed |
-| model agreement | <= 15 % | | | | pending |
-| sequencer rows | 0 failures, slack >= 0 | | | | pending, no bench or flow yet |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| power | <= 3.2 mW at tt | 2.09 mW | | | core extracted | met |
+| pd_current | <= 1 uA at tt | 0.132 uA | | | core extracted | met |
+| wake | <= 1000 ns | 531 ns | 492 ns | 554 ns | core extracted | met |
+| dc_typical | <= 0.02 at tt | 0.0156 | | | core extracted | met |
+| dc_corners | <= 0.03 | 0.0156 | 0.0156 | 0.0156 | core extracted | met |
+| swing_int1 | >= 150 mV | 429 mV | 374 mV | 496 mV | core extracted | met |
+| swing_int2 | >= 150 mV | 462 mV | 403 mV | 518 mV | core extracted | met |
+| pm_int1 | >= 55 deg | 73.3 | 77.5 | 69.0 | core extracted | met |
+| pm_int2 | >= 55 deg | 78.1 | 77.4 | 76.4 | schematic | met |
+| pm_cm_int1 | >= 55 deg | 90.3 | 93.4 | 83.0 | core extracted | met |
+| pm_cm_int2 | >= 55 deg | 94.0 | 94.9 | 92.4 | schematic | met |
+| bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | schematic | met |
+| comp_offset | sigma <= 8 mV at ss_cold | | 4.15 mV | | core extracted | met |
+| dac_full_scale (firdac) | <= 2 % | 0.16 % | 1.67 % | 1.00 % | extracted | met |
+| sndr | >= 55 dB on the model | | | | | pending, no model yet |
+| x1pp_transistors | stretch | 425 mV | | | core extracted | printed |
+| model agreement | <= 15 % | | | | | pending |
+| sequencer rows | 0 failures, slack >= 0 | | | | | pending, no bench or flow yet |
 
 The project's own rows hold the blocks to their budgets.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| ota1_gbw | >= 250 MHz | 307 | 356 | 284 | met |
-| ota1_gain | >= 50 dB | 53.8 | 56.9 | 51.8 | met |
-| ota2_gbw | >= 130 MHz | 184 | 199 | 181 | met |
-| ota2_gain | >= 40 dB | 50.4 | 53.6 | 48.1 | met |
-| ota2_tail (vds - vdsat) | >= 100 mV | 232 | 123 | 340 | met |
-| preamp_tail (vds - vdsat) | >= 100 mV | 161 | 67 | 253 | missed at ss_cold |
-| comp_delay at 1 mV | <= 1500 ps | 462 | 895 | 316 | met |
-| dac_full_scale | <= 2 % | 0.06 | 1.59 | 1.10 | met |
-| dac_common_mode | <= 5 % | 0.25 | 0.13 | 0.53 | met |
-| dac_clock_to_q | <= 250 ps | 121 | 187 | 87 | met |
-| dac_settling | <= 500 ps | 363 | 394 | 233 | met |
-| bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| ota1_gbw | >= 250 MHz | 305 | 187 | 405 | core extracted | missed at ss_cold |
+| ota1_gain | >= 50 dB | 57.0 | 62.9 | 54.3 | core extracted | met |
+| ota1_gain_low_supply | >= 50 dB at ff_hot, 1.08 V | | | 50.0 | core extracted | met |
+| ota2_gbw | >= 130 MHz | 194 | 118 | 272 | schematic | missed at ss_cold |
+| ota2_gain | >= 40 dB | 50.4 | 53.1 | 48.4 | schematic | met |
+| ota2_tail (vds - vdsat) | >= 100 mV | 230 | 141 | 308 | core extracted | met |
+| preamp_tail (vds - vdsat) | >= 100 mV | 165 | 90 | 223 | schematic | missed at ss_cold |
+| comp_delay at 1 mV | <= 1500 ps | 465 | 878 | 385 | core extracted | met |
+| dac_common_mode (firdac) | <= 5 % | 0.17 | 0.21 | 0.61 | extracted | met |
+| dac_clock_to_q (firdac) | <= 250 ps | 152 | 236 | 109 | extracted | met |
+| dac_settling (firdac) | <= 500 ps | 1100 | 1379 | 677 | extracted | missed |
+| dac_tap_mismatch (firdac) | unit sigma <= 1 % at tt | 1.59 % | | | extracted | missed |
+| dac_reference_settling | <= 375 ns | 255 | 213 | 276 | core extracted | met |
+| cdac_weights | <= 3 % | 1.72 | 1.63 | 2.17 | core extracted | met |
+| cdac_common_mode | <= 5 % | 0.64 | 0.12 | 1.20 | core extracted | met |
+| bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | schematic | met |
+| power_up_pd_low | >= 350 ns | 351.6 | 351.6 | 351.6 | core extracted | met |
+| power_up_pd_low_mismatch | >= 350 ns, 8 samples at tt | 351.6 to 351.6 | | | core extracted | met |
 
-Figures in parentheses are printed by the bench at a corner where the row does not apply. The
-loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and took 665 to 708 s,
-622 to 646 s and 658 to 695 s of CPU for the 1.6 us transient over the two runs (the trim search
-adds about 40 s). Both planted faults
-(the OTA1 zero-nulling resistors left out, the bias start-up device removed) were caught.
+The loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and its transient
+took 1015, 917 and 1010 s of CPU. The OTA and comparator benches take their bias from the bias
+block, whose current falls to about 6 uA at ss_cold, which is why both OTA bandwidths miss their
+budgets there. The drawn core passed the kit's DRC with no error and matched its schematic at
+LVS. The planted faults (the OTA1 zero-nulling resistors left out, the bias start-up device
+removed, a sink unit of the drawn core wired to the next tap) were all caught.
 
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The crossings of the specification's ranges are in `doc/notes/crossings.md`.
 
 ## Ports
 

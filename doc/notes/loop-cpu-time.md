@@ -9,7 +9,15 @@ A 500 ns slice at tt took 342 s with reltol 1e-4 (the configuration's default fo
 convergence trouble), 177 s with reltol 1e-3 and 162 s with reltol 1e-3 and trapezoidal
 integration. The loop deck now sets reltol 1e-3 and keeps gear.
 
-In the CI run of `make test` the loop took 708 s at tt, 646 s at ss_cold and 695 s at ff_hot,
-plus about 40 s for the trim search, so it is still about 40 % over the 8-minute budget. The
-three corners run in parallel, which keeps the whole sign-off run near 13 minutes on 8 cores.
-The sequencer's 456 MOS are more than half of the devices, and they are the next place to look.
+In the first cut's CI run of `make test` the loop took 708 s at tt, 646 s at ss_cold and 695 s at
+ff_hot, plus about 40 s for the trim search, about 40 % over the 8-minute budget.
+
+## Drawn core extracted
+
+Magic extracts every finger of the drawn core's returns and every dummy unit as its own device,
+389 devices in place of the schematic's 158. A whole loop run at ss_cold with the core extracted
+took 873 s of CPU on a loaded machine, under the 30 minutes a corner that the plan allows, so the
+layout was kept. In the clean-clone run of `make test` with the core extracted the loop took
+1015 s at tt, 917 s at ss_cold and 1010 s at ff_hot, plus 35 to 38 s for the trim search. Beside
+the comparator's and the DAC's mismatch samples of the same run, each corner took about 30 minutes
+of wall time, so the bench's time-out is 60 minutes.
