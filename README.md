@@ -29,7 +29,7 @@ iref -> DAC reference mirror (opened in power-down)
 ## Results
 
 All figures below come from one clean-clone run of `make test` (`signoff run` of
-`signoff/essfir.toml` and `signoff/firdac.toml`, about 50 minutes on 8 cores), at the corners of
+`signoff/essfir.toml` and `signoff/firdac.toml`, 44 minutes on 8 cores), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
