@@ -2,7 +2,8 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all build netlists venv params sequencer layout layout-png loop crossings test pytest signoff clean
+.PHONY: all build netlists venv params sequencer layout layout-png loop crossings sweeps plots test pytest \
+        signoff clean
 
 all: netlists loop
 
@@ -11,6 +12,7 @@ build: params sequencer layout
 # the committed netlists are copies of what build/ holds, and [[rebuilt]] holds them equal
 netlists: build
 	cp build/params/values.param netlist/values.param
+	cp build/params/values.svh model/values.svh
 	cp build/sequencer/sequencer.sp netlist/sequencer.sp
 
 venv: .venv/bin/python
@@ -21,7 +23,7 @@ venv: .venv/bin/python
 
 params: venv
 	mkdir -p build/params
-	$(PYTHON) -m essfir.coefficients --write build/params/values.param
+	$(PYTHON) -m essfir.coefficients --write build/params/values.param --model build/params/values.svh
 
 sequencer:
 	sh synth/build.sh
@@ -48,6 +50,18 @@ crossings: venv
 	signoff sim signoff/scratch/crossings.toml ota1 ota2 comp bias pd dac dacref cdac --corner $(CROSSINGS) --schematic -j 3 || status=1; \
 	signoff sim signoff/scratch/crossings.toml loop --corner ss_bcs,ff_wcs --schematic -j 2 || status=1; \
 	exit $$status
+
+# the model's long records at tt, outside make test: SNDR against level, random tap weights and
+# clock jitter, written to doc/model-sweeps.md and doc/sndr-level.csv
+sweeps: venv
+	signoff sim signoff/scratch/sweeps.toml sweeps --corner tt --out build/sweeps
+
+# the datasheet's curves from fresh runs at tt, outside make test; the level curve reads the table
+# of make sweeps
+plots: venv
+	signoff sim signoff/essfir.toml model ota1 ota2 loop --corner tt -j 4 --out build/plots
+	$(PYTHON) doc/plots.py --model build/plots --ota build/plots --loop build/plots \
+	  --level doc/sndr-level.csv --out doc
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

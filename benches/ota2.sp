@@ -104,6 +104,7 @@ let f = real(frequency)
 let tmag = db(t)
 let tph = 180*cph(t)/pi
 let amag = db({$vplot}.a)
+wrdata ota2_loopgain.txt tmag tph
 
 * last falling 0 dB crossings, interpolated in log frequency
 let pm = -1e30

@@ -1,8 +1,9 @@
-trim search on the first integrator's ramp
-* corner.inc and trim.inc are written into the run folder by the loop bench
+trim search on the ramps of both integrators
+* corner.inc is written into the run folder by the loop and model benches
 .include corner.inc
 .include ../netlist/values.param
 .include ../netlist/integ1.sp
+.include ../netlist/integ2.sp
 
 .param b0=0 b1=0 b2=0
 .param level=0.05 trelease=400n
@@ -29,9 +30,23 @@ vt1 t1 0 {b1*vdd}
 vt2 t2 0 {b2*vdd}
 xint1 inp inn sp sn x1p x1n vcm vcm rst t0 t1 t2 vcm vbn vbp vdd 0 integ1
 
+* second integrator from its own source, loaded by the summer and by r_g into a summing node at vcm
+bd2p d2p 0 v=v(vcmf)+{level}
+bd2n d2n 0 v=v(vcmf)-{level}
+rd2p d2p in2p 50
+rd2n d2n in2n 50
+cin2p in2p 0 1p
+cin2n in2n 0 1p
+xint2 in2p in2n x2p x2n rst t0 t1 t2 vcm vbn vbp vdd 0 integ2
+xsum in2p in2n x2p x2n yp yn vdd 0 summer
+cyp yp 0 20f
+cyn yn 0 20f
+xrgp x2p vcm 0 rppd w={r_g_w} l={r_g_l} b=0
+xrgn x2n vcm 0 rppd w={r_g_w} l={r_g_l} b=0
+
 .control
 set num_threads=1
-save v(x1p) v(x1n)
+save v(x1p) v(x1n) v(x2p) v(x2n)
 let tend = tmeasure + span + 5n
 let code = 0
 while code < 8
@@ -51,6 +66,13 @@ while code < 8
   meas tran xb find x1 at=$&tb
   let rate = (xb - xa)/(span*2*input)
   echo "rate $&code = $&rate"
+
+* the same for x2, 1/(R_2 C2) of the part
+  let x2 = v(x2p) - v(x2n)
+  meas tran ya find x2 at=$&tmeasure
+  meas tran yb find x2 at=$&tb
+  let rate2 = (yb - ya)/(span*2*input)
+  echo "rate2 $&code = $&rate2"
   let code = code + 1
 end
 .endc

@@ -31,7 +31,8 @@ now. A cover marked pending is listed in ``signoff/pending`` until it runs.
      - cap_cmim banks on C1 and C2 set by rctrim[2:0], and a trim search on the first
        integrator's ramp in the loop bench.
      - ``test_trimmed_loop`` at RC factors 0.81, 1.0 and 1.21; ``test_untrimmed_fast_corner_fails``;
-       the trim code printed by the loop bench at each corner. The model's sndr row is pending.
+       the trim code printed by the loop and model benches at each corner; row sndr on the model,
+       whose trim deck ramps both integrators, at every corner.
    * - 3
      - OTA outputs at VDD/2 (0.54 V at ss_cold) leave the next NMOS pair's tail under 0.1 V, and a
        PMOS pair without gate drive.
@@ -81,7 +82,9 @@ now. A cover marked pending is listed in ``signoff/pending`` until it runs.
        see it.
      - low
      - An 85 uV thermal budget, and the model adds the .noise estimate as a seeded input sequence.
-     - pending with the model.
+     - noise bench and the project's row noise_estimate, missed at every corner (about 170 uV, an
+       upper bound with the clock stopped, listed in ``signoff/pending``); row sndr on the model
+       with the whole estimate added, at every corner.
    * - 10
      - Eight codes give seven steps, so -25 % to +25 % needs 7.1 % linear or 7.6 % geometric steps,
        not 7 % or less.
@@ -95,7 +98,8 @@ now. A cover marked pending is listed in ``signoff/pending`` until it runs.
      - low
      - The coefficient program reports the SQNR at both ends. The model takes the delay measured
        at its corner.
-     - ``test_excess_loop_delay`` (loss under 1 dB at 0.45 and 0.60). The model part is pending.
+     - ``test_excess_loop_delay`` (loss under 1 dB at 0.45 and 0.60); the model bench takes the
+       comparator delay and clock-to-q measured at its corner, row sndr.
 
 Second review
 -------------
@@ -136,8 +140,9 @@ Cases 17 and 18 were found by reading the plan and the specification against the
      - The dac bench's pattern ends with a walking one, so that each of the four following
        periods carries one tap's weight, and a unit's random sigma comes from 30 mismatch
        samples at tt. The second integrator's ramp in the trim deck comes with the model.
-     - dac bench figures ``weight1`` to ``weight4``; row dac_tap_mismatch. The trim deck's
-       second ramp is pending with the model.
+     - dac bench figures ``weight1`` to ``weight4``, which the model bench reads; row
+       dac_tap_mismatch; the trim deck's second ramp (``rate2``), read by the model bench, and
+       fault ``integ2_resistor_slip`` (fails sndr).
    * - 15
      - A unit wired to the wrong tap stays in the full-scale sum, and a DC current on a
        capacitance-only extraction equals the schematic's, so the drawn core's row sees neither

@@ -182,8 +182,9 @@ steps of 6.2 %. The base is made smaller by the capacitance that the switches an
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys and `signoff`, the
-project's sign-off command (`signoff help`). Only a `signoff run` whose last line is SIGNOFF PASS
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys, Verilator, Icarus
+Verilog, OpenROAD-flow-scripts under `FLOW_HOME` and `signoff`, the project's sign-off command
+(`signoff help`). Only a `signoff run` whose last line is SIGNOFF PASS
 is signed off. Python packages (numpy, scipy, control, matplotlib, pytest) are installed into
 `.venv` by the Makefile.
 
@@ -193,6 +194,8 @@ is signed off. Python packages (numpy, scipy, control, matplotlib, pytest) are i
 | `make layout` | draws the FIR DAC core into `build/layout/firdac.gds` with the kit's PCells (`$PYTHON_EXE`, which has the klayout module) |
 | `make layout-png` | writes the layout plot `doc/firdac-layout.png` |
 | `make crossings` | runs the block benches and the loop at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
+| `make sweeps` | the model's long records at tt, outside CI: SNDR against input level, with random tap weights over 30 seeds, against clock jitter for the FIR and an NRZ DAC, and a tone near the band edge, written to `doc/model-sweeps.md` and `doc/sndr-level.csv` |
+| `make plots` | runs the model, ota1, ota2 and loop benches at tt and draws the datasheet's curves into `doc/` |
 | `make test` | builds into `build/`, runs the tests, then `signoff run` on each configuration in `signoff/` (essfir and firdac), and prints `signoff/pending` |
 | `signoff sim signoff/essfir.toml BENCH --corner tt` | one bench at one corner |
 
@@ -205,8 +208,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | `netlist/` | one block a file, hand-written SPICE; `values.param` and `sequencer.sp` are generated |
 | `layout/` | the klayout.db script of the drawn FIR DAC core and its plot script |
 | `benches/` | ngspice decks, one a bench |
-| `essfir/` | coefficient synthesis, the loop bench and its measurement |
+| `essfir/` | coefficient synthesis, the loop bench and its measurement, the model bench, its SNDR and swing measurement, and the model's sweeps |
+| `model/` | the real-number SystemVerilog model of the loop and its record bench (Verilator); `values.svh` is generated |
 | `rtl/`, `synth/` | the power-up sequencer and its synthesis to kit standard cells |
-| `signoff/` | the sign-off configurations (essfir, of kind models, and firdac, the drawn core, of kind analog), the locked limits and the pending list; `scratch/` holds the crossings configuration, which CI does not run |
-| `tests/` | pytest tests, and planted faults in `tests/faults/` |
-| `doc/` | the design review table and design notes |
+| `tb/` | the sequencer's self-checking Verilator bench around the model, and its reset test on the gate netlist in Icarus |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints (stock flow for sg13g2, slow and fast corners) |
+| `signoff/` | the sign-off configurations (essfir, of kind models, and firdac, the drawn core, of kind analog), the locked limits and the pending list; `scratch/` holds the crossings and sweeps configurations, which CI does not run |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its plots and plot script, the design review table, the model's sweeps and design notes |
