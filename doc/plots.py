@@ -53,8 +53,7 @@ def model_spectrum(folder, target, label):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-160, 5)
-    axes.set_title(f"Model bitstream, -6 dBFS at 0.70 MHz, {label}: SNDR {sndr:.1f} dB",
-                   fontsize=9)
+    axes.set_title(f"Bitstream, -6 dBFS at 0.70 MHz, {label}: SNDR {sndr:.1f} dB", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, target)
 
@@ -165,7 +164,7 @@ def main(argv=None):
         parser.error("--vdd must be a positive number")
     try:
         model_spectrum(options.model, os.path.join(options.out, "model-spectrum.png"),
-                       "model at tt, parameters from the tt decks")
+                       "model with the tt decks' figures")
         level_sweep(options.level, os.path.join(options.out, "sndr-level.png"),
                     "model at tt (make sweeps)")
         ota_loop_gains(options.ota, os.path.join(options.out, "ota-loop-gain.png"),

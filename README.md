@@ -34,7 +34,9 @@ the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and c
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
 cdac and powerup. Every other block is its schematic (hand-written SPICE with kit devices,
-junction areas and estimated wire loads between blocks). No figure comes from the model yet.
+junction areas and estimated wire loads between blocks). The model's figures come from the
+real-number model (`model/essfir_model.sv`, Verilator), whose bench takes every parameter from the
+block decks it runs at the same corner, the drawn core extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -52,15 +54,21 @@ junction areas and estimated wire loads between blocks). No figure comes from th
 | bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | schematic | met |
 | comp_offset | sigma <= 8 mV at ss_cold | | 4.15 mV | | core extracted | met |
 | dac_full_scale (firdac) | <= 2 % | 0.16 % | 1.67 % | 1.00 % | extracted | met |
-| sndr | >= 55 dB on the model | | | | | pending, no model yet |
+| sndr | >= 55 dB on the model | 57.2 dB | 57.1 dB | 57.3 dB | model | met |
+| sndr_stretch | >= 62 dB, stretch | 57.2 dB | 57.1 dB | 57.3 dB | model | printed, not reached |
 | x1pp_transistors | stretch | 425 mV | | | core extracted | printed |
-| model agreement | <= 15 % | | | | | pending |
-| sequencer rows | 0 failures, slack >= 0 | | | | | pending, no bench or flow yet |
+| x1pp_model | stretch | 453 mV | 423 mV | 423 mV | model | printed |
+| model_agreement_pct | <= 15 % at tt | 6.5 % | | | model, core extracted | met |
+| seq_bench | 0 failures | 0 | | | RTL and gate netlist | met |
+| seq_setup_slack | >= 0 ns | 3.07 ns | | | routed, slow and fast | met |
+| seq_hold_slack | >= 0 ns | 0.124 ns | | | routed, slow and fast | met |
+| seq_violations | 0 | 0 | | | routed | met |
 
 The project's own rows hold the blocks to their budgets.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
+| noise_estimate | <= 85 uV | 169.5 | 171.5 | 163.9 | core extracted, .noise | missed |
 | ota1_gbw | >= 250 MHz | 305 | 187 | 405 | core extracted | missed at ss_cold |
 | ota1_gain | >= 50 dB | 57.0 | 62.9 | 54.3 | core extracted | met |
 | ota1_gain_low_supply | >= 50 dB at ff_hot, 1.08 V | | | 50.0 | core extracted | met |
@@ -81,11 +89,20 @@ The project's own rows hold the blocks to their budgets.
 | power_up_pd_low_mismatch | >= 350 ns, 8 samples at tt | 351.6 to 351.6 | | | core extracted | met |
 
 The loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and its transient
-took 1015, 917 and 1010 s of CPU. The OTA and comparator benches take their bias from the bias
+took 1015, 917 and 1010 s of CPU. The model bench took 3.4, 3.6 and 3.4 minutes of wall time at
+tt, ss_cold and ff_hot, most of it in its block decks. The OTA and comparator benches take their bias from the bias
 block, whose current falls to about 6 uA at ss_cold, which is why both OTA bandwidths miss their
 budgets there. The drawn core passed the kit's DRC with no error and matched its schematic at
 LVS. The planted faults (the OTA1 zero-nulling resistors left out, the bias start-up device
-removed, a sink unit of the drawn core wired to the next tap) were all caught.
+removed, a sink unit of the drawn core wired to the next tap, the second integrator's resistors
+drawn with the B path's geometry, and the sequencer's synchronizer cut to one stage) were all
+caught.
+
+The noise estimate is .noise of integrator 1 with the clock stopped, which passes the DAC
+reference mirror's noise in full, so it is an upper bound (`doc/notes/noise-estimate.md`); the
+model adds all of it at its input. The model's longer records (SNDR against level, random tap
+weights, clock jitter against an NRZ DAC) are in `doc/model-sweeps.md`, and the datasheet is
+`doc/datasheet.rst`.
 
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 The crossings of the specification's ranges are in `doc/notes/crossings.md`.
@@ -156,14 +173,15 @@ SQNR averaged over four tones across the band because one tone wanders by about 
 | RC at 0.81, 1.00, 1.21 of nominal, trimmed (codes 7, 3, 0) | 58.5, 58.6, 58.1 dB |
 | excess loop delay of 0.45 and 0.60 of a period | 58.4, 58.8 dB |
 
-These are quantization-limited figures of the ideal loop, not the model's SNDR, which is not
-built yet.
+These are quantization-limited figures of the ideal loop. The model's SNDR, with the corner's
+block figures, its noise estimate and 5 ps rms of clock jitter, is in the results above.
 
 ## RC trim
 
 The trim code scales both integrating capacitors by the factor in the table. The code for a given
-part is the one that brings R_in C1 nearest to nominal. The loop bench finds it by a search on the
-first integrator's ramp at its corner.
+part is the one that brings R_in C1 nearest to nominal. The loop and model benches find it by a
+search on the first integrator's ramp at their corner; the model bench also reads the second
+integrator's ramp at that code.
 
 | rctrim[2:0] | C1 and C2 relative to nominal | R_in C1 of the part, relative to nominal |
 |---|---|---|
