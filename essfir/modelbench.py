@@ -13,7 +13,9 @@ from essfir import coefficients, loopbench, loopmeas, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ("model/essfir_model.sv", "model/model_tb.sv")
-PARALLEL = 2
+# the dac and comparator decks take about as long as the other four together, so three at a time
+# end together
+PARALLEL = 3
 
 # deck, figure it prints, plusarg of the model
 FIGURES = (
@@ -149,7 +151,7 @@ def trim(text):
 
 
 def parameters(env, root=ROOT, parallel=PARALLEL):
-    """Every model parameter from the decks, run at the corner of env, two at a time."""
+    """Every model parameter from the decks, run at the corner of env, PARALLEL at a time."""
     folder = env["folder"]
     cells = netlist_cells(env["netlist"])
     loopbench.write(folder, "corner.inc", f".include {env['header']}\n.include {env['netlist']}\n")
