@@ -29,11 +29,11 @@ iref -> DAC reference mirror (opened in power-down)
 ## Results
 
 All figures below come from one clean-clone run of `make test` (`signoff run` of
-`signoff/essfir.toml` and `signoff/firdac.toml`, 44 minutes on 8 cores), at the corners of
+`signoff/essfir.toml` and `signoff/firdac.toml`, 53 minutes on 8 cores), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
-cdac and powerup. Every other block is its schematic (hand-written SPICE with kit devices,
+cdac, powerup, noise and model. Every other block is its schematic (hand-written SPICE with kit devices,
 junction areas and estimated wire loads between blocks). The model's figures come from the
 real-number model (`model/essfir_model.sv`, Verilator), whose bench takes every parameter from the
 block decks it runs at the same corner, the drawn core extracted.
@@ -89,8 +89,9 @@ The project's own rows hold the blocks to their budgets.
 | power_up_pd_low_mismatch | >= 350 ns, 8 samples at tt | 351.6 to 351.6 | | | core extracted | met |
 
 The loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and its transient
-took 1015, 917 and 1010 s of CPU. The model bench took 3.4, 3.6 and 3.4 minutes of wall time at
-tt, ss_cold and ff_hot, most of it in its block decks. The OTA and comparator benches take their bias from the bias
+took 1046, 960 and 1050 s of CPU. The model bench took 298, 294 and 287 s of wall time at tt,
+ss_cold and ff_hot beside the other benches of the run, all but about 10 s of it in its block
+decks (149 s at tt when run alone). The OTA and comparator benches take their bias from the bias
 block, whose current falls to about 6 uA at ss_cold, which is why both OTA bandwidths miss their
 budgets there. The drawn core passed the kit's DRC with no error and matched its schematic at
 LVS. The planted faults (the OTA1 zero-nulling resistors left out, the bias start-up device

@@ -20,4 +20,6 @@ took 873 s of CPU on a loaded machine, under the 30 minutes a corner that the pl
 layout was kept. In the clean-clone run of `make test` with the core extracted the loop took
 1015 s at tt, 917 s at ss_cold and 1010 s at ff_hot, plus 35 to 38 s for the trim search. Beside
 the comparator's and the DAC's mismatch samples of the same run, each corner took about 30 minutes
-of wall time, so the bench's time-out is 60 minutes.
+of wall time, so the bench's time-out is 60 minutes. In the later clean-clone run that added the
+model, noise and sequencer benches, the loop took 1046, 960 and 1050 s of CPU, and 837 s at tt
+when run alone on a quieter machine.
