@@ -12,9 +12,8 @@ import time
 
 import numpy as np
 
-from essfir import modelbench, spectrum
+from essfir import coefficients, modelbench, spectrum
 
-FULL_SCALE = 0.5
 LEVELS = [float(level) for level in range(-60, -6, 3)] + [-6 + 0.5 * step for step in range(13)]
 COLLAPSE_DB = 6.0
 JITTERS = (1.0, 2.0, 5.0, 10.0, 20.0)
@@ -44,7 +43,7 @@ def arguments(argv):
 
 def sine(binary, folder, model, level_dbfs, name="sine", bin_index=modelbench.BIN):
     """SNDR and x1 peak-to-peak of one sine record, or None for SNDR where no tone is found."""
-    amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
+    amplitude = coefficients.FULL_SCALE * 10 ** (level_dbfs / 20)
     bits, lows, highs = modelbench.record(binary, folder, name, model, modelbench.SAMPLES,
                                           amplitude=f"{amplitude:.9g}", bin=bin_index,
                                           skip=modelbench.SETTLE)
