@@ -18,7 +18,7 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
+def load(path, columns=COLUMNS):
     """Read a wrdata table with a header line into a dict of arrays."""
     try:
         with open(path) as handle:
@@ -35,7 +35,7 @@ def load(path):
         raise MeasureError(f"{path}: a value is not a number")
     names = [name.lower() for name in header]
     data = dict(zip(names, rows.T))
-    missing = [name for name in COLUMNS if name not in data]
+    missing = [name for name in columns if name not in data]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     if np.any(np.diff(data["time"]) <= 0):

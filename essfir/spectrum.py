@@ -65,35 +65,41 @@ def band_edge(count, band=BAND, fs=FS):
     return int(math.floor(band * count / fs + 1e-9))
 
 
-def sndr_db(bits, bin_index, band=BAND, fs=FS):
-    """In-band SNDR of a record holding a coherent tone at bin_index of len(bits)."""
+def tone_and_noise(bits, bin_index, weights, lobe, dc_bins, min_bins, band=BAND, fs=FS):
+    """Windowed power spectrum of a coherent record, the tone's lobe and the rest of the band."""
     samples = np.asarray(bits, dtype=float)
     count = len(samples)
     edge = band_edge(count, band, fs)
-    if edge < MIN_BAND_BINS:
-        raise RecordError(f"{count} samples put {edge} bins in the band, fewer than "
-                          f"{MIN_BAND_BINS}")
+    if edge < min_bins:
+        raise RecordError(f"{count} samples put {edge} bins in the band, fewer than {min_bins}")
     if not np.all(np.isfinite(samples)):
         raise RecordError("a sample is not a number")
-    if not DC_BINS + LOBE <= bin_index <= edge - LOBE:
+    if not dc_bins + lobe <= bin_index <= edge - lobe:
         raise RecordError(f"bin {bin_index} leaves no room for its lobe between DC and bin {edge}")
 
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window(count))) ** 2
-    inside = np.arange(DC_BINS, edge + 1)
-    lobe = np.abs(inside - bin_index) <= LOBE
-    signal = power[inside[lobe]]
-    noise = power[inside[~lobe]].sum()
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * weights(count))) ** 2
+    inside = np.arange(dc_bins, edge + 1)
+    within = np.abs(inside - bin_index) <= lobe
+    signal = power[inside[within]]
+    noise = power[inside[~within]].sum()
 
     strongest = inside[np.argmax(power[inside])]
     if strongest != bin_index:
         raise RecordError(f"the strongest in-band bin is {strongest}, not {bin_index}")
-    offset = float(np.dot(np.arange(-LOBE, LOBE + 1), signal) / signal.sum())
+    offset = float(np.dot(np.arange(-lobe, lobe + 1), signal) / signal.sum())
     if abs(offset) > COHERENCE_BINS:
         raise RecordError(f"the tone sits {offset:+.3f} bin from bin {bin_index}; "
                           "the record is not coherent")
     if noise <= 0:
         raise RecordError("no noise in the band")
-    return 10 * math.log10(signal.sum() / noise)
+    return power, signal.sum(), noise, edge
+
+
+def sndr_db(bits, bin_index, band=BAND, fs=FS):
+    """In-band SNDR of a record holding a coherent tone at bin_index of len(bits)."""
+    _, signal, noise, _ = tone_and_noise(bits, bin_index, window, LOBE, DC_BINS, MIN_BAND_BINS,
+                                         band, fs)
+    return 10 * math.log10(signal / noise)
 
 
 def swing(lows, highs, start=0, count=None):
@@ -102,3 +108,28 @@ def swing(lows, highs, start=0, count=None):
     if start < 0 or stop > len(lows) or stop <= start or len(highs) != len(lows):
         raise RecordError(f"window {start} to {stop} does not fit a record of {len(lows)}")
     return float(np.max(highs[start:stop]) - np.min(lows[start:stop]))
+
+
+# short records: a periodic Hann puts a coherent tone in exactly 3 bins, so a 1024-sample record
+# (16 bins in the band) still leaves room for the tone's second and third harmonics
+SHORT_LOBE = 1
+SHORT_DC_BINS = 2
+MIN_SHORT_BAND_BINS = 8
+
+
+def hann(count):
+    return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+
+
+def short_record(bits, bin_index, band=BAND, fs=FS):
+    """SNDR and in-band harmonics (dBc, keyed by order) of a short coherent record."""
+    power, signal, noise, edge = tone_and_noise(bits, bin_index, hann, SHORT_LOBE, SHORT_DC_BINS,
+                                                MIN_SHORT_BAND_BINS, band, fs)
+    harmonics = {}
+    order = 2
+    while order * bin_index + SHORT_LOBE <= edge:
+        centre = order * bin_index
+        part = power[centre - SHORT_LOBE:centre + SHORT_LOBE + 1].sum()
+        harmonics[order] = 10 * math.log10(max(part, 1e-300) / signal)
+        order += 1
+    return 10 * math.log10(signal / noise), harmonics

@@ -165,3 +165,51 @@ def test_swing_of_offset_record():
 def test_swing_window_past_record_fails():
     with pytest.raises(spectrum.RecordError, match="does not fit"):
         spectrum.swing(LOWS, HIGHS, start=2, count=3)
+
+
+# short records (Hann)
+
+SHORT = 1024
+SHORT_BIN = 3
+
+
+def test_short_record_tones_as_noise():
+    # 12 noise bins of white noise scatter by several dB, so known tones stand in for it
+    record = tone(0.25, SHORT_BIN, SHORT) + tone(0.002, 7, SHORT) + tone(0.001, 11, SHORT)
+    sndr, harmonics = spectrum.short_record(record, SHORT_BIN)
+    assert sndr == pytest.approx(10 * math.log10(0.25 ** 2 / (0.002 ** 2 + 0.001 ** 2)), abs=0.01)
+    assert sorted(harmonics) == [2, 3, 4, 5]
+
+
+def test_short_record_harmonics_by_order():
+    record = tone(0.5, SHORT_BIN, SHORT) + tone(0.005, 2 * SHORT_BIN, SHORT) \
+        + tone(0.0005, 3 * SHORT_BIN, SHORT) + noise(1e-6, SHORT)
+    sndr, harmonics = spectrum.short_record(record, SHORT_BIN)
+    assert harmonics[2] == pytest.approx(-40.0, abs=0.1)
+    assert harmonics[3] == pytest.approx(-60.0, abs=0.1)
+    assert sorted(harmonics) == [2, 3, 4, 5]
+    assert sndr == pytest.approx(-10 * math.log10(1e-4 + 1e-6), abs=0.1)
+
+
+def test_short_record_double_noise_costs_3_db():
+    record = tone(0.25, SHORT_BIN, SHORT)
+    base, _ = spectrum.short_record(record + noise(0.002, SHORT), SHORT_BIN)
+    double, _ = spectrum.short_record(record + noise(0.002, SHORT) * math.sqrt(2), SHORT_BIN)
+    assert base - double == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("actual", [SHORT_BIN + 0.5, SHORT_BIN - 0.3])
+def test_short_record_off_bin_fails(actual):
+    with pytest.raises(spectrum.RecordError, match="not coherent|strongest"):
+        spectrum.short_record(tone(0.5, actual, SHORT) + noise(1e-4, SHORT), SHORT_BIN)
+
+
+def test_short_record_too_short_fails():
+    with pytest.raises(spectrum.RecordError, match="fewer than"):
+        spectrum.short_record(tone(0.5, 1, 256) + noise(1e-4, 256), 1)
+
+
+@pytest.mark.parametrize("bin_index", [2, 16])
+def test_short_record_lobe_outside_band_fails(bin_index):
+    with pytest.raises(spectrum.RecordError, match="no room"):
+        spectrum.short_record(tone(0.5, bin_index, SHORT) + noise(1e-4, SHORT), bin_index)

@@ -1,0 +1,47 @@
+# Loop spectrum on transistors
+
+The whole macro converts a -6 dBFS sine at tt (1.2 V, 27 C) on transistors, with ngspice's
+devices silent and the clock free of jitter. `make spectrum` runs it
+(`essfir/loopspectrum.py`, configuration `signoff/scratch/spectrum.toml`, outside CI). Each record
+holds 1024 samples of dout taken at the rising clock edges, starting 64 cycles after ready rises.
+It is measured by `spectrum.short_record` (periodic Hann window, 16 bins in the 2 MHz band, the
+tone in three bins, DC in two). The model's column comes from the real-number model with the same
+record, tone and trim code, its block figures taken from the corner's decks in the same run, and
+its noise and jitter off. A 1024-sample record scatters the SNDR by about 1 dB from tone to tone,
+so the columns are compared tone by tone.
+
+## Before the mends of the drawn DAC
+
+Run on the first release's netlists: the drawn core with gp two stages after q and gn one, the
+unfiltered DAC reference, trim code 011, reltol 1e-3 and TMAX 50 ps as in the loop bench.
+
+| Core | Tone | SNDR | H2 | H3 | Model SNDR | Model H2 | Model H3 | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| extracted | 375 kHz (bin 3) | 52.6 dB | -55.1 dBc | -61.9 dBc | 63.2 dB | -76.5 dBc | -78.3 dBc | 81 min, two tones side by side |
+| extracted | 625 kHz (bin 5) | 51.0 dB | -52.1 dBc | -58.5 dBc | 60.2 dB | -85.4 dBc | -60.8 dBc | |
+| schematic | 375 kHz (bin 3) | 53.6 dB | -54.9 dBc | -66.2 dBc | 60.3 dB | -77.2 dBc | -77.3 dBc | 64 min |
+
+The same 375 kHz record on the extracted core at reltol 1e-4 (the block benches' tolerance, 2.2
+hours of wall time) gave 52.7 dB with H2 at -54.3 dBc and H3 at -69.4 dBc, within the record's
+scatter of the reltol 1e-3 run, so the simulator's own floor lies below these figures.
+
+The transistor loop lies 7 to 11 dB under the model, and its second harmonic stands 20 to 33 dB
+above the model's. Finding 27 of the design review traces the even harmonic to the taps'
+unequal switching instants for the two directions, which the model does not have.
+
+A harmonic's figure is the power in its three bins, noise included, so one near the band edge
+(H3 of 625 kHz falls in bin 15) reads the shaped quantization noise there rather than distortion.
+
+The dac bench measures the extracted core's crossover skew at tt as -31.5 ps (a tap turning
+towards sn crosses over 31.5 ps after one turning towards sp). The model with that skew applied per
+transition, on the same decks' figures and records, gives the second column below. The skew
+accounts for part of the second harmonic and of the SNDR gap, and the rest is the core's slow
+settling and its kicks into vndac, which the model does not carry.
+
+| Tone | Transistors, extracted | Model, no skew | Model, -31.5 ps skew | H2, transistors | H2, model with skew |
+|---|---|---|---|---|---|
+| 375 kHz | 52.6 dB | 63.2 dB | 57.0 dB | -55.1 dBc | -61.6 dBc |
+| 625 kHz | 51.0 dB | 60.2 dB | 57.2 dB | -52.1 dBc | -59.6 dBc |
+
+The model-with-skew column was run from the decks' logs of the extracted run above and the dac
+bench's skew at tt (`signoff sim signoff/firdac.toml dac --corner tt` on the same netlists).
