@@ -30,6 +30,7 @@ module essfir_model (
   real comp_delay_ps = 1500.0;
   real comp_offset_mv = 0.0;
   real clkq_ps = 250.0;
+  real skew_ps = 0.0;
   real noise_uv = 85.0;
   real jitter_ps = 5.0;
   real weight[4] = '{1.0, 1.0, 1.0, 1.0};
@@ -42,9 +43,13 @@ module essfir_model (
   // integrator outputs and summing nodes, differential
   real out1, node1, out2, node2;
 
-  // tap states, +1 or -1, and the last two decisions
+  // tap states, +1 or -1, after this period's falling edge and before it, and the last two decisions
   real tap[4];
+  real prior[4];
   real decision, previous;
+
+  // crossover instants from the last rising edge, of a tap turning up and one turning down
+  real rise_time, fall_time;
 
   longint unsigned random_state;
 
@@ -61,11 +66,21 @@ module essfir_model (
   endfunction
 
   // charge of the main dac as a fraction of full scale, per tap state
-  function automatic real dac_level();
+  function automatic real dac_level(input real state[4]);
     real level = 0.0;
-    if (nrz != 0) return weight[0] * tap[0];
-    for (int k = 0; k < 4; k++) level += weight[k] / 4.0 * tap[k];
+    if (nrz != 0) return weight[0] * state[0];
+    for (int k = 0; k < 4; k++) level += weight[k] / 4.0 * state[k];
     return level;
+  endfunction
+
+  // tap states at a time into the period: each tap crosses over at its own direction's instant
+  function automatic real level_at(input real instant);
+    real state[4];
+    for (int k = 0; k < 4; k++) begin
+      if (tap[k] > prior[k]) state[k] = instant >= rise_time ? tap[k] : prior[k];
+      else state[k] = instant >= fall_time ? tap[k] : prior[k];
+    end
+    return dac_level(state);
   endfunction
 
   function automatic real summer();
@@ -118,6 +133,7 @@ module essfir_model (
     void'($value$plusargs("comp_delay_ps=%f", comp_delay_ps));
     void'($value$plusargs("comp_offset_mv=%f", comp_offset_mv));
     void'($value$plusargs("clkq_ps=%f", clkq_ps));
+    void'($value$plusargs("skew_ps=%f", skew_ps));
     void'($value$plusargs("weight1=%f", weight[0]));
     void'($value$plusargs("weight2=%f", weight[1]));
     void'($value$plusargs("weight3=%f", weight[2]));
@@ -138,6 +154,7 @@ module essfir_model (
 
     clear();
     tap = '{-1.0, -1.0, -1.0, -1.0};
+    prior = tap;
     decision = -1.0;
     previous = -1.0;
     dout = 1'b0;
@@ -147,14 +164,16 @@ module essfir_model (
   end
 
   // one period from the last rising edge to this one: the taps move at the falling edge,
-  // clock-to-q and that edge's time error later, then the comparator samples the summer
+  // clock-to-q and that edge's time error later, a tap turning up skew_ps after one turning
+  // down, then the comparator samples the summer
   always @(posedge clk) begin
-    real u, old_level, new_level, switch_time, low, high, start;
+    real u, switch_time, low, high, start, stop, first, second;
     real retimed;
 
     if (!bias_en) begin
       clear();
       tap = '{-1.0, -1.0, -1.0, -1.0};
+      prior = tap;
       decision = -1.0;
       previous = -1.0;
       dout <= 1'b0;
@@ -164,29 +183,34 @@ module essfir_model (
     end else begin
       u = vin + noise_uv * 1.0e-6 * $sqrt(Oversampling) * gaussian();
       switch_time = Period / 2.0 + (clkq_ps + jitter_ps * gaussian()) * 1.0e-12;
+      rise_time = switch_time + skew_ps / 2.0 * 1.0e-12;
+      fall_time = switch_time - skew_ps / 2.0 * 1.0e-12;
+      first = rise_time < fall_time ? rise_time : fall_time;
+      second = rise_time < fall_time ? fall_time : rise_time;
 
       // a decision later than the falling edge is retimed one period late
       retimed = comp_delay_ps * 1.0e-12 < Period / 2.0 ? decision : previous;
 
-      old_level = dac_level();
+      prior = tap;
       for (int k = 3; k > 0; k--) tap[k] = tap[k - 1];
       tap[0] = retimed;
-      new_level = dac_level();
 
       if (rst_int) clear();
       low = out1;
       high = out1;
       for (int step = 0; step < Steps; step++) begin
         start = step * Step;
+        stop = start + Step;
         if (!rst_int) begin
-          if (start + Step <= switch_time) begin
-            advance(u, old_level, Step);
-          end else if (start >= switch_time) begin
-            advance(u, new_level, Step);
-          end else begin
-            advance(u, old_level, switch_time - start);
-            advance(u, new_level, start + Step - switch_time);
+          if (first > start && first < stop) begin
+            advance(u, level_at(start), first - start);
+            start = first;
           end
+          if (second > start && second < stop) begin
+            advance(u, level_at(start), second - start);
+            start = second;
+          end
+          advance(u, level_at(start), stop - start);
         end
         if (out1 < low) low = out1;
         if (out1 > high) high = out1;

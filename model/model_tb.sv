@@ -19,13 +19,14 @@ module model_tb;
   int    skip = 0;
   int    samples = 1024;
   int    bin = 0;
+  int    span = 0;
   real   dc = 0.0;
   real   amplitude = 0.0;
   string out = "model.txt";
   int    file;
 
   function automatic real input_at(int index);
-    return dc + amplitude * $sin(2.0 * Pi * bin * index / samples);
+    return dc + amplitude * $sin(2.0 * Pi * bin * index / span);
   endfunction
 
   initial begin
@@ -36,7 +37,11 @@ module model_tb;
     void'($value$plusargs("dc=%f", dc));
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("out=%s", out));
-    if (samples < 1 || hold < 1 || skip < 0) $fatal(1, "model_tb: bad record length");
+
+    // the tone repeats over the record unless a span says otherwise
+    span = samples;
+    void'($value$plusargs("span=%d", span));
+    if (samples < 1 || span < 1 || hold < 1 || skip < 0) $fatal(1, "model_tb: bad record length");
     file = $fopen(out, "w");
     if (file == 0) $fatal(1, "model_tb: cannot write %s", out);
 

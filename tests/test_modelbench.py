@@ -3,6 +3,7 @@ import os
 import re
 import stat
 
+import numpy as np
 import pytest
 
 from essfir import modelbench, spectrum
@@ -217,3 +218,23 @@ def test_model_sndr_with_input_noise(model):
     # 1 mV rms in the band against the tone's 176.8 mV rms: 44.9 dB, quantization apart
     sndr = modelbench.sndr_record(binary, folder, {"noise_uv": 1000.0, "seed": 1})
     assert sndr == pytest.approx(20 * math.log10(0.25 / math.sqrt(2) / 1e-3), abs=1.0)
+
+
+def second_harmonic_dbc(binary, folder, model):
+    bits, _, _ = modelbench.record(binary, folder, "skew", model, modelbench.SAMPLES,
+                                   amplitude=modelbench.AMPLITUDE, bin=modelbench.BIN,
+                                   skip=modelbench.SETTLE)
+    power = np.abs(np.fft.rfft((bits - bits.mean()) * spectrum.window(len(bits)))) ** 2
+    lobe = np.arange(-spectrum.LOBE, spectrum.LOBE + 1)
+    return 10 * math.log10(power[2 * modelbench.BIN + lobe].sum() / power[modelbench.BIN + lobe].sum())
+
+
+def test_model_crossover_skew_gives_an_even_harmonic(model):
+    binary, folder = model
+    quiet = {"noise_uv": 0.0, "jitter_ps": 0.0, "seed": 1}
+    levels = {skew: second_harmonic_dbc(binary, folder, {**quiet, "skew_ps": skew})
+              for skew in (0.0, 40.0, -40.0, 80.0)}
+    assert levels[0.0] < -80
+    assert -64 < levels[40.0] < -54
+    assert levels[-40.0] == pytest.approx(levels[40.0], abs=2)
+    assert 3 < levels[80.0] - levels[40.0] < 8
