@@ -5,7 +5,9 @@ fir dac: drawn core and reference mirror into the input resistors
 
 .param tclk=7.8125n tdclk=2n tslow=30n
 .csparam vsupply={vdd} period={tclk} tfirst={tdclk+tclk/2} slow={tslow}
-.csparam tstop={tdclk+tclk/2+42*tclk+4*tslow+5n}
+.param tzero={tdclk+42*tclk+5*tslow}
+.csparam zero={tzero}
+.csparam tstop={tzero+tclk/2+4*tclk+3n}
 
 * the flip-flops leave a node held by off devices in every static clock state, so the operating
 * point at ss_cold needs a path to ground on every node
@@ -16,10 +18,12 @@ vddcore vddcore 0 {vdd}
 vcm vcm 0 {0.55*vdd}
 
 * clock, power-down held low so the run starts from a settled mirror
-* the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period
+* the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period, and
+* the walking zero after it on the fast clock again
 vclk clkf 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk} 42)
 vslow clks clkf pulse(0 {vdd} {tdclk+42*tclk} 100p 100p {tclk/2-100p} {tslow} 5)
-rclk clks clk 50
+vzero clkz clks pulse(0 {vdd} {tzero} 100p 100p {tclk/2-100p} {tclk} 5)
+rclk clkz clk 50
 vpd pds 0 0
 rpd pds pd 50
 xclkbuf clk pd ck vdd 0 clkbuf
@@ -27,7 +31,8 @@ xclkbuf clk pd ck vdd 0 clkbuf
 cck ck 0 60f
 
 * decisions change 1 ns after rising edge n and are taken at falling edge n:
-* 4..15 ones, 16..27 zeros, 28..37 alternating, then zeros with a single one at 42
+* 4..15 ones, 16..27 zeros, 28..37 alternating, zeros with a single one at 42, then ones from 47
+* with a single zero at 51, where tap 1 turns back alone
 .param tc={tdclk+1n}
 vpat cs 0 pwl(0 0
 + {tc+4*tclk} 0 {tc+0.1n+4*tclk} {vdd} {tc+16*tclk} {vdd} {tc+0.1n+16*tclk} 0
@@ -36,7 +41,8 @@ vpat cs 0 pwl(0 0
 + {tc+32*tclk} 0 {tc+0.1n+32*tclk} {vdd} {tc+33*tclk} {vdd} {tc+0.1n+33*tclk} 0
 + {tc+34*tclk} 0 {tc+0.1n+34*tclk} {vdd} {tc+35*tclk} {vdd} {tc+0.1n+35*tclk} 0
 + {tc+36*tclk} 0 {tc+0.1n+36*tclk} {vdd} {tc+37*tclk} {vdd} {tc+0.1n+37*tclk} 0
-+ {tc+42*tclk} 0 {tc+0.1n+42*tclk} {vdd} {tc+42*tclk+tslow} {vdd} {tc+0.1n+42*tclk+tslow} 0)
++ {tc+42*tclk} 0 {tc+0.1n+42*tclk} {vdd} {tc+42*tclk+tslow} {vdd} {tc+0.1n+42*tclk+tslow} 0
++ {tzero+1n} 0 {tzero+1.1n} {vdd} {tzero+1n+4*tclk} {vdd} {tzero+1.1n+4*tclk} 0)
 rpat cs c 50
 
 xcore c ck pd vndac vpdac spc snc q1 q1b q2 q2b q3 q3b q4 q4b dout vddcore 0 firdac
@@ -187,10 +193,10 @@ if tckenter > 0 & tckleave > 0 & tqenter > tckenter & tqleave > tckleave
   let k = 0
   while k < 2
     let tq = tqenter
-    let tend = tq + slow - 2n
+    let tend = tckenter + slow - period/2 - 0.5n
     if k = 1
       let tq = tqleave
-      let tend = tstop - 0.5n
+      let tend = tckleave + 4.5n
     end
     let ifinal = 1
     meas tran ifinal find idiff at=$&tend > /dev/null
@@ -206,6 +212,48 @@ if tckenter > 0 & tckleave > 0 & tqenter > tckenter & tqleave > tckleave
   if settled = 1 & measured = 1 & band > 0
     let settle_ps = 1e12*vecmax(settles)
     echo "settle_ps = $&settle_ps"
+  end
+end
+
+* crossover of tap 1 from its own falling ck edge, turning to sp at edge 42 and to sn at edge 51,
+* each taken where the pin current passes half way between its levels before and after the edge.
+* crossover_skew_ps is the instant for q rising (towards sp) less the instant for q falling.
+let tcross = zero + period/2 + 4*period - 1n
+let tckzero = -1
+meas tran tckzero when v(ck)=$&vh fall=1 from=$&tcross > /dev/null
+if tckenter > 0 & tckzero > 0
+  let crossed = 1
+  let crossings = vector(2)
+  let k = 0
+  while k < 2
+    let tck = tckenter
+    let tafter = tckenter + 5n
+    if k = 1
+      let tck = tckzero
+      let tafter = tstop - 0.5n
+    end
+    let tb1 = tck - 1n
+    let tb2 = tck - 0.2n
+    let ta1 = tafter - 0.5n
+    let tlate = tck + 2n
+    let ibefore = 1
+    let iafter = 1
+    meas tran ibefore avg idiff from=$&tb1 to=$&tb2 > /dev/null
+    meas tran iafter avg idiff from=$&ta1 to=$&tafter > /dev/null
+    let ihalf = (ibefore + iafter)/2
+    let tx = -1
+    meas tran tx when idiff=$&ihalf cross=last from=$&tck to=$&tlate > /dev/null
+    if tx < tck | ibefore = 1 | iafter = 1 | abs(iafter - ibefore) < 10u
+      let crossed = 0
+    end
+    let crossings[k] = tx - tck
+    let k = k + 1
+  end
+  if crossed = 1
+    let crossover_skew_ps = 1e12*(crossings[0] - crossings[1])
+    let crossover_ps = abs(crossover_skew_ps)
+    echo "crossover_ps = $&crossover_ps"
+    echo "crossover_skew_ps = $&crossover_skew_ps"
   end
 end
 

@@ -23,16 +23,23 @@ displacement current.
 | weight1 to weight4 | a walking one at the end, on a 30 ns clock |
 | settle_ps | the walking one's first edge (tap 1 alone rising) and last edge (tap 4 alone falling) |
 | unit_dev_pct | tap 1 against the mean of the four weights, scaled by sqrt(5) and sqrt(4/3) to one unit |
+| crossover_ps, crossover_skew_ps | tap 1 turning to sp alone at edge 42 and to sn alone at edge 51 (a walking zero on the fast clock) |
+
+The crossover instant is where the pin current passes half way between its levels before and
+after the edge, timed from tap 1's own falling ck edge. crossover_skew_ps is the instant for q
+rising less the instant for q falling, and crossover_ps its magnitude. The settling window of the
+walking one's first edge ends 0.5 ns before the next rising ck edge, because the flops' precharge
+moves the pin current by about 0.1 uA there.
 
 The tails kick vndac by up to 5 mV at each change, which fades in 25 to 35 ns, so each weight is
 read as the tap's share of the sinks on both sides in its own period, times the static full scale.
 
-| Corner (dac bench) | fs_err_pct | cm_err_pct | clkq_ps | settle_ps | weights 1 to 4 |
-|---|---|---|---|---|---|
-| tt, extracted core | 0.16 | 0.17 | 152 | 1100 | 0.989 each |
-| ss_cold, extracted core | 1.67 | 0.21 | 236 | 1379 | 0.971 each |
-| ff_hot, extracted core | 1.00 | 0.61 | 109 | 677 | 1.003 each |
-| tt, schematic core | 0.09 | 0.22 | 130 | 704 | 0.990 each |
+| Corner (dac bench) | fs_err_pct | cm_err_pct | clkq_ps | settle_ps | crossover_skew_ps | weights 1 to 4 |
+|---|---|---|---|---|---|---|
+| tt, extracted core | 0.16 | 0.17 | 152 | 1100 | -31.5 | 0.989 each |
+| ss_cold, extracted core | 1.67 | 0.21 | 236 | 1379 | -43.5 | 0.971 each |
+| ff_hot, extracted core | 1.00 | 0.61 | 109 | 677 | -25.5 | 1.003 each |
+| tt, schematic core | 0.09 | 0.22 | 130 | 704 | | 0.990 each |
 
 ## Reference and summing-node errors of the bench
 
