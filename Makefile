@@ -2,18 +2,19 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all build netlists venv params sequencer layout layout-png loop crossings sweeps plots test pytest \
+.PHONY: all build netlists venv params bits sequencer layout layout-png loop crossings sweeps spectrum plots test pytest \
         signoff clean
 
 all: netlists loop
 
-build: params sequencer layout
+build: params bits sequencer layout
 
 # the committed netlists are copies of what build/ holds, and [[rebuilt]] holds them equal
 netlists: build
 	cp build/params/values.param netlist/values.param
 	cp build/params/values.svh model/values.svh
 	cp build/sequencer/sequencer.sp netlist/sequencer.sp
+	cp build/bits/dynerr_bits.inc benches/dynerr_bits.inc
 
 venv: .venv/bin/python
 
@@ -24,6 +25,11 @@ venv: .venv/bin/python
 params: venv
 	mkdir -p build/params
 	$(PYTHON) -m essfir.coefficients --write build/params/values.param --model build/params/values.svh
+
+# the dynamic-error bench's bitstream, recorded from the model at nominal figures
+bits: venv
+	mkdir -p build/bits
+	$(PYTHON) -m essfir.bitstream --write build/bits/dynerr_bits.inc
 
 sequencer:
 	sh synth/build.sh
@@ -55,6 +61,18 @@ crossings: venv
 # clock jitter, written to doc/model-sweeps.md and doc/sndr-level.csv
 sweeps: venv
 	signoff sim signoff/scratch/sweeps.toml sweeps --corner tt --out build/sweeps
+
+# the whole macro converting a sine on transistors beside the model, outside make test: two tones
+# on the extracted and the schematic core at reltol 1e-3, and one tone at 1e-4 for the simulator's
+# floor, about 1.5 and 3 hours of cpu a run (doc/loop-spectrum.md)
+spectrum: venv layout
+	@mkdir -p build/spectrum; status=0; \
+	signoff sim signoff/scratch/spectrum.toml spectrum spectrum_floor --corner tt -j 2 \
+	  --out build/spectrum/extracted > build/spectrum/extracted.log 2>&1 & extracted=$$!; \
+	signoff sim signoff/scratch/spectrum.toml spectrum --corner tt --schematic \
+	  --out build/spectrum/schematic > build/spectrum/schematic.log 2>&1 & schematic=$$!; \
+	wait $$extracted || status=1; wait $$schematic || status=1; \
+	cat build/spectrum/extracted.log build/spectrum/schematic.log; exit $$status
 
 # the datasheet's curves from fresh runs at tt, outside make test; the level curve reads the table
 # of make sweeps
