@@ -176,3 +176,66 @@ Cases 17 and 18 were found by reading the plan and the specification against the
        300 ns, so the port table still asks for pd high while a slower supply comes up.
      - powerup bench, rows power_up_pd_low (every corner) and power_up_pd_low_mismatch (eight
        samples at tt).
+
+Third review
+------------
+
+Findings 19 to 27 come from a review of the first release as built (netlists, benches, notes,
+the model, a clean-clone run and the whole macro converting a sine on transistors) and of the
+plan for the second release. The rows below are those of the drawn DAC and its reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - .noise of integrator 1 at tt gives 169.5 uV in band against the 85 uV budget, 151 uV of
+       it from the DAC reference mirror, and iref's own noise is left out. Every sink hangs on
+       vndac, so this noise is one relative error of the whole DAC.
+     - high
+     - The sinks' gate line filtered by a series resistance into about 20 pF, quieter returns,
+       and an iref noise limit in the datasheet.
+     - Pending (``dac_reference_filter``). A first cut missed dac_reference_settling and is not
+       in the netlist; it showed that a MOS line capacitor leaks too much at ff_hot and that the
+       sinks' gate leakage limits the resistance (``doc/notes/dac-line-filter.md``). Row
+       noise_estimate, missed at every corner.
+   * - 22
+     - If the filter's bypass opens when the boost ends, the line is still short of its final
+       value and settles with the filter's time constant, enough to add one count to dc_err.
+     - high
+     - The bypass opens after the line has settled to 0.1 % through the diode, timed by the
+       sequencer before the release, and dacref judges against the true final value.
+     - Pending with the filter (``dac_reference_filter``). The first cut opened the bypass on
+       edge 40 and was still 2 to 3 % high there at tt.
+   * - 23
+     - The boost timer resets through its rppd, so a pd pulse of 30 to 150 ns leaves it high and
+       the emptied line recharges with the filter's time constant, about 10 us.
+     - high
+     - pd clears the timer at once. dacref adds a 100 ns pd pulse after the DAC has settled.
+     - Pending (``dac_reference_pulse``), with the filter.
+   * - 24
+     - The PMOS copy's error follows vpdac - vndac at about 6 %/V, so lower sink gm/I and
+       stronger returns take dac_full_scale to about -3.2 % at ss_cold.
+     - high
+     - Cascode the PMOS diode and copy before either overdrive moves.
+     - Pending with the filter (``dac_reference_filter``); the overdrives have not moved, and
+       dac_full_scale holds at every corner on the extracted core.
+   * - 27
+     - The whole macro on transistors converting a sine falls 7 to 11 dB under the model with the
+       same figures, its second harmonic at -52 to -55 dBc. gp is two stages after q and gn one,
+       so a tap crosses over later turning towards sn than towards sp, and the model has no
+       dynamic DAC error.
+     - high
+     - Matched complementary switch drive, settling within 500 ps, the filtered gate line, the
+       crossover skew measured and applied in the model, a dynamic-error bench on a recorded
+       bitstream, and the loop's spectrum on transistors beside the model.
+     - dac bench figures ``crossover_ps`` and ``crossover_skew_ps``, row dac_crossover (missed,
+       -31.5 to -43.5 ps, pending); the dynerr bench and row dac_dynamic_error; the model's
+       ``+skew_ps`` and ``test_model_crossover_skew_gives_an_even_harmonic``; ``make spectrum``
+       (``doc/loop-spectrum.md``, before the mends). Complementary flops halved the extracted
+       skew but were not kept (``doc/notes/firdac-crossover.md``).

@@ -105,6 +105,12 @@ model adds all of it at its input. The model's longer records (SNDR against leve
 weights, clock jitter against an NRZ DAC) are in `doc/model-sweeps.md`, and the datasheet is
 `doc/datasheet.rst`.
 
+The model does not yet carry the drawn DAC's dynamic error. On the extracted core a tap turning
+towards sn crosses over 25 to 44 ps after one turning towards sp (row dac_crossover), and with that
+skew applied per transition the model gives 55.2, 53.9 and 55.9 dB at tt, ss_cold and ff_hot
+(`signoff sim` of the model bench with the skew passed). The whole macro on transistors converting
+a sine at tt lies 7 to 11 dB under the model with the same figures (`doc/loop-spectrum.md`).
+
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 The crossings of the specification's ranges are in `doc/notes/crossings.md`.
 
@@ -209,10 +215,11 @@ is signed off. Python packages (numpy, scipy, control, matplotlib, pytest) are i
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generated netlists (loop values, sequencer) and the drawn core's GDS from source, copies the netlists over the committed ones and runs the loop bench at tt |
+| `make` | builds the generated netlists (loop values, sequencer, the dynamic-error bench's recorded bitstream) and the drawn core's GDS from source, copies the netlists over the committed ones and runs the loop bench at tt |
 | `make layout` | draws the FIR DAC core into `build/layout/firdac.gds` with the kit's PCells (`$PYTHON_EXE`, which has the klayout module) |
 | `make layout-png` | writes the layout plot `doc/firdac-layout.png` |
 | `make crossings` | runs the block benches and the loop at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
+| `make spectrum` | the whole macro converting a sine on transistors (extracted and schematic core, two tones, one at reltol 1e-4) beside the model with the same record, outside CI, written up in `doc/loop-spectrum.md` |
 | `make sweeps` | the model's long records at tt, outside CI: SNDR against input level, with random tap weights over 30 seeds, against clock jitter for the FIR and an NRZ DAC, and a tone near the band edge, written to `doc/model-sweeps.md` and `doc/sndr-level.csv` |
 | `make plots` | runs the model, ota1, ota2 and loop benches at tt and draws the datasheet's curves into `doc/` |
 | `make test` | builds into `build/`, runs the tests, then `signoff run` on each configuration in `signoff/` (essfir and firdac), and prints `signoff/pending` |
@@ -227,7 +234,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | `netlist/` | one block a file, hand-written SPICE; `values.param` and `sequencer.sp` are generated |
 | `layout/` | the klayout.db script of the drawn FIR DAC core and its plot script |
 | `benches/` | ngspice decks, one a bench |
-| `essfir/` | coefficient synthesis, the loop bench and its measurement, the model bench, its SNDR and swing measurement, and the model's sweeps |
+| `essfir/` | coefficient synthesis, the loop bench and its measurement, the model bench, its SNDR and swing measurement, the model's sweeps, the dynamic-error fit and its recorded bitstream, and the loop's spectrum on transistors |
 | `model/` | the real-number SystemVerilog model of the loop and its record bench (Verilator); `values.svh` is generated |
 | `rtl/`, `synth/` | the power-up sequencer and its synthesis to kit standard cells |
 | `tb/` | the sequencer's self-checking Verilator bench around the model, and its reset test on the gate netlist in Icarus |
