@@ -29,7 +29,7 @@ iref -> DAC reference mirror (opened in power-down)
 ## Results
 
 All figures below come from one clean-clone run of `make test` (`signoff run` of
-`signoff/essfir.toml` and `signoff/firdac.toml`, 53 minutes on 8 cores), at the corners of
+`signoff/essfir.toml` and `signoff/firdac.toml`, 58 minutes on 8 cores, with the dynamic-error bench), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
@@ -80,6 +80,8 @@ The project's own rows hold the blocks to their budgets.
 | dac_common_mode (firdac) | <= 5 % | 0.17 | 0.21 | 0.61 | extracted | met |
 | dac_clock_to_q (firdac) | <= 250 ps | 152 | 236 | 109 | extracted | met |
 | dac_settling (firdac) | <= 500 ps | 1100 | 1379 | 677 | extracted | missed |
+| dac_crossover (firdac) | <= 3 ps | 31.5 | 43.5 | 25.5 | extracted | missed |
+| dac_dynamic_error (firdac) | <= -68 dBc | -52.7 | -46.6 | -57.8 | extracted | missed |
 | dac_tap_mismatch (firdac) | unit sigma <= 1 % at tt | 1.59 % | | | extracted | missed |
 | dac_reference_settling | <= 375 ns | 255 | 213 | 276 | core extracted | met |
 | cdac_weights | <= 3 % | 1.72 | 1.63 | 2.17 | core extracted | met |
