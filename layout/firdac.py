@@ -148,15 +148,21 @@ def flop(k, d, q, qb):
     return [("pmos", pmos), ("nmos", nmos)]
 
 
-def tap(k):
+def drive(k):
     pmos = [(1, 1, "VDD", f"q{k}b", f"gp{k}"), (1, 1, "VDD", f"q{k}", f"gn{k}")]
-    nmos = [
-        (0.3, 1, "VSS", f"q{k}b", f"gp{k}"),
-        (0.3, 1, "VSS", f"q{k}", f"gn{k}"),
-        (2, 1, f"tail{k}", f"gp{k}", "sp"),
-        (2, 1, f"tail{k}", f"gn{k}", "sn"),
-    ]
-    return [("pmos", pmos), ("nmos", nmos)]
+    nmos = [(0.3, 1, "VSS", f"q{k}b", f"gp{k}"), (0.3, 1, "VSS", f"q{k}", f"gn{k}")]
+    return pmos, nmos
+
+
+def steer(k):
+    pmos = []
+    nmos = [(2, 1, f"tail{k}", f"gp{k}", "sp"), (2, 1, f"tail{k}", f"gn{k}", "sn")]
+    return pmos, nmos
+
+
+def tap(k):
+    (drive_p, drive_n), (steer_p, steer_n) = drive(k), steer(k)
+    return [("pmos", drive_p + steer_p), ("nmos", drive_n + steer_n)]
 
 
 # sink array
