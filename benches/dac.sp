@@ -7,7 +7,7 @@ fir dac: drawn core and reference mirror into the input resistors
 .csparam vsupply={vdd} period={tclk} tfirst={tdclk+tclk/2} slow={tslow}
 .param tzero={tdclk+42*tclk+5*tslow}
 .csparam zero={tzero}
-.csparam tstop={tzero+tclk/2+4*tclk+3n}
+.csparam tstop={tzero+tclk/2+5*tclk+4n}
 
 * the flip-flops leave a node held by off devices in every static clock state, so the operating
 * point at ss_cold needs a path to ground on every node
@@ -90,7 +90,7 @@ shn sn vcm hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
-save v(vcm) v(sp) v(sn) v(ck) v(q1) v(q4) i(vsp) i(vsn) i(vrinp) i(vrinn) i(vddcore) i(vdd) i(viref)
+save v(vcm) v(sp) v(sn) v(ck) v(q1) v(q4) v(xcore.gp1) v(xcore.gn1) i(vsp) i(vsn) i(vrinp) i(vrinn) i(vddcore) i(vdd) i(viref)
 tran 20p $&tstop
 let vh = 0.5*vsupply
 let ip = i(vsp)
@@ -230,7 +230,7 @@ if tckenter > 0 & tckzero > 0
     let tafter = tckenter + 5n
     if k = 1
       let tck = tckzero
-      let tafter = tstop - 0.5n
+      let tafter = zero + period/2 + 4*period + 2.5n
     end
     let tb1 = tck - 1n
     let tb2 = tck - 0.2n
@@ -254,6 +254,68 @@ if tckenter > 0 & tckzero > 0
     let crossover_ps = abs(crossover_skew_ps)
     echo "crossover_ps = $&crossover_ps"
     echo "crossover_skew_ps = $&crossover_skew_ps"
+  end
+end
+
+* rising edges of tap 1's switch gates, gp1 at edge 42 and gn1 at edge 51, each from its own ck edge
+if tckenter > 0 & tckzero > 0
+  let gpearly = tckenter + 2n
+  let gnearly = tckzero + 2n
+  let tgp = -1
+  let tgn = -1
+  meas tran tgp when v(xcore.gp1)=$&vh rise=1 from=$&tckenter to=$&gpearly > /dev/null
+  meas tran tgn when v(xcore.gn1)=$&vh rise=1 from=$&tckzero to=$&gnearly > /dev/null
+  if tgp > tckenter & tgn > tckzero
+    let gp_rise_ps = 1e12*(tgp - tckenter)
+    let gn_rise_ps = 1e12*(tgn - tckzero)
+    let gate_skew_ps = gp_rise_ps - gn_rise_ps
+    echo "gp_rise_ps = $&gp_rise_ps"
+    echo "gn_rise_ps = $&gn_rise_ps"
+    echo "gate_skew_ps = $&gate_skew_ps"
+  end
+end
+
+* charge of tap 1 in the first fast period after each turn, as the time it falls short of a whole
+* period at the tap's current. the level after is read 1 ns past that period, so that a slow tail
+* counts as a deficit.
+if tckenter > 0 & tckzero > 0
+  let charged = 1
+  let deficits = vector(2)
+  let k = 0
+  while k < 2
+    let tck = tckenter
+    if k = 1
+      let tck = tckzero
+    end
+    let tb1 = tck - 1n
+    let tb2 = tck - 0.2n
+    let tperiod = tck + period
+    let ta1 = tperiod + 1n
+    let ta2 = tperiod + 2n
+    let ibefore = 1
+    let iafter = 1
+    meas tran ibefore avg idiff from=$&tb1 to=$&tb2 > /dev/null
+    meas tran iafter avg idiff from=$&ta1 to=$&ta2 > /dev/null
+    if ibefore = 1 | iafter = 1 | abs(iafter - ibefore) < 10u
+      let charged = 0
+    else
+      let share = (idiff - ibefore)/(iafter - ibefore)
+      let delivered = 1
+      meas tran delivered integ share from=$&tck to=$&tperiod > /dev/null
+      if delivered = 1
+        let charged = 0
+      end
+      let deficits[k] = period - delivered
+    end
+    let k = k + 1
+  end
+  if charged = 1
+    let deficit_sp_ps = 1e12*deficits[0]
+    let deficit_sn_ps = 1e12*deficits[1]
+    let charge_skew_ps = deficit_sp_ps - deficit_sn_ps
+    echo "deficit_sp_ps = $&deficit_sp_ps"
+    echo "deficit_sn_ps = $&deficit_sn_ps"
+    echo "charge_skew_ps = $&charge_skew_ps"
   end
 end
 
