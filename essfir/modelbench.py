@@ -30,6 +30,8 @@ FIGURES = (
     ("dac", "weight2", "weight2"),
     ("dac", "weight3", "weight3"),
     ("dac", "weight4", "weight4"),
+    # q rising less q falling, which is the model's tap turning up less one turning down
+    ("dac", "crossover_skew_ps", "skew_ps"),
     ("noise", "inband_noise_estimate_uv", "noise_uv"),
 )
 DECKS = ("dac", "comp", "noise", "ota1", "ota2")
@@ -175,6 +177,11 @@ def parameters(env, root=ROOT, parallel=PARALLEL):
     loopbench.write(folder, "decks.txt", "".join(f"{name} {seconds:.1f} s\n"
                                                  for name, (_, seconds) in done.items()))
 
+    return figures(texts)
+
+
+def figures(texts):
+    """Model parameters from the decks' printed output, keyed by plusarg."""
     found = trim(texts["trim"])
     for deck, figure, plusarg in FIGURES:
         found[plusarg] = value(texts[deck], figure, deck)

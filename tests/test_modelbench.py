@@ -130,6 +130,31 @@ def test_value_missing_or_bad_fails(text, message):
         modelbench.value(text, "gain_db", "ota1")
 
 
+def deck_output(skew):
+    texts = {"trim": RATES}
+    for deck, figure, _ in modelbench.FIGURES:
+        if figure != "crossover_skew_ps":
+            texts[deck] = texts.get(deck, "") + f"{figure} = 1.5\n"
+    if skew is not None:
+        texts["dac"] += f"crossover_ps = {abs(skew)}\ncrossover_skew_ps = {skew}\n"
+    return texts
+
+
+@pytest.mark.parametrize("skew", [-31.5, 14.6])
+def test_crossover_skew_reaches_the_model_with_its_sign(skew):
+    found = modelbench.figures(deck_output(skew))
+    arguments = modelbench.plusargs(modelbench.model_arguments(found))
+    assert f"+skew_ps={skew}" in arguments
+    assert f"skew_ps = {skew}" in modelbench.report(found, {"sndr_db": 55.2}).splitlines()
+
+
+def test_dac_deck_without_crossover_skew_fails():
+    texts = deck_output(None)
+    texts["dac"] += "crossover_ps = 31.5\n"
+    with pytest.raises(modelbench.BenchError, match="dac deck did not print crossover_skew_ps"):
+        modelbench.figures(texts)
+
+
 def test_environment_needs_one_ngspice_thread(tmp_path, monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR"):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path))
