@@ -215,6 +215,14 @@ def test_model_that_writes_nothing_fails(tmp_path):
         modelbench.record(binary, str(tmp_path), "dc", {"seed": 1}, 128)
 
 
+def test_crossover_skew_on_the_model_command_line(tmp_path):
+    found = modelbench.figures(deck_output(-31.5))
+    binary = fake_model(tmp_path, 'echo "$@" > "$(dirname "$0")/arguments"\n'
+                        + WRITE_LINES.format(count=128))
+    modelbench.record(binary, str(tmp_path), "dc", modelbench.model_arguments(found), 128, dc=0.125)
+    assert "+skew_ps=-31.5" in (tmp_path / "arguments").read_text().split()
+
+
 def test_report_of_a_missing_number_fails():
     found = {"trim_code": 3, "rate1": 8e7, "rate2": 2.4e7,
              **{plusarg: 1.0 for _, _, plusarg in modelbench.FIGURES}}

@@ -24,12 +24,24 @@ displacement current.
 | settle_ps | the walking one's first edge (tap 1 alone rising) and last edge (tap 4 alone falling) |
 | unit_dev_pct | tap 1 against the mean of the four weights, scaled by sqrt(5) and sqrt(4/3) to one unit |
 | crossover_ps, crossover_skew_ps | tap 1 turning to sp alone at edge 42 and to sn alone at edge 51 (a walking zero on the fast clock) |
+| gp_rise_ps, gn_rise_ps, gate_skew_ps | tap 1's gp rising at edge 42 and its gn rising at edge 51 |
+| deficit_sp_ps, deficit_sn_ps, charge_skew_ps | tap 1's charge in the first fast period after edges 42 and 51 |
 
 The crossover instant is where the pin current passes half way between its levels before and
 after the edge, timed from tap 1's own falling ck edge. crossover_skew_ps is the instant for q
 rising less the instant for q falling, and crossover_ps its magnitude. The settling window of the
 walking one's first edge ends 0.5 ns before the next rising ck edge, because the flops' precharge
 moves the pin current by about 0.1 uA there.
+
+gp_rise_ps and gn_rise_ps run from tap 1's own falling ck edge to its switch gate (xcore.gp1 at
+edge 42, xcore.gn1 at edge 51) rising through half supply, and gate_skew_ps is gp_rise_ps less
+gn_rise_ps. Each deficit is the fast period T less the integral over T, from the falling ck edge,
+of (idiff - i_before)/(i_after - i_before). i_before is the differential pin current's mean from
+1 ns to 0.2 ns before the edge, and i_after its mean from 1 ns to 2 ns after the period ends. An
+ideal step gives its own instant, and a slow settling tail adds its area. charge_skew_ps is the
+deficit towards sp less the one towards sn, so it has the sign of crossover_skew_ps and holds the
+settling's asymmetry as well as the crossover's. No ck edge falls inside either period, because
+edge 42 starts the slow clock and the run ends one period and 4 ns after edge 51.
 
 The tails kick vndac by up to 5 mV at each change, which fades in 25 to 35 ns, so each weight is
 read as the tap's share of the sinks on both sides in its own period, times the static full scale.
@@ -40,6 +52,21 @@ read as the tap's share of the sinks on both sides in its own period, times the 
 | ss_cold, extracted core | 1.67 | 0.21 | 236 | 1379 | -43.5 | 0.971 each |
 | ff_hot, extracted core | 1.00 | 0.61 | 109 | 677 | -25.5 | 1.003 each |
 | tt, schematic core | 0.09 | 0.22 | 130 | 704 | | 0.990 each |
+
+The timing of tap 1 on the core in this tree (the first release's core with its switch drivers in
+the flop subcircuit), from `signoff sim signoff/firdac.toml dac --samples 0` at each corner:
+
+| Corner (dac bench) | crossover_skew_ps | gp_rise_ps | gn_rise_ps | gate_skew_ps | deficit_sp_ps | deficit_sn_ps | charge_skew_ps |
+|---|---|---|---|---|---|---|---|
+| tt, extracted core | -31.5 | 277.8 | 194.6 | 83.2 | 270.2 | 391.7 | -121.5 |
+| ss_cold, extracted core | -43.6 | 450.8 | 305.4 | 145.4 | 409.0 | 630.3 | -221.3 |
+| ff_hot, extracted core | -25.5 | 193.1 | 138.7 | 54.4 | 208.4 | 282.9 | -74.5 |
+| tt, schematic core | -29.6 | 206.2 | 158.6 | 47.6 | 268.3 | 310.9 | -42.6 |
+
+On this core gate_skew_ps and crossover_skew_ps have opposite signs, so the rising edges alone do
+not set the crossover. The charge skew is three to five times the crossover skew on the extracted
+core and about 1.4 times on the schematic, so most of the extracted asymmetry lies in the settling
+rather than in the crossover instants.
 
 ## Reference and summing-node errors of the bench
 
