@@ -54,7 +54,8 @@ read as the tap's share of the sinks on both sides in its own period, times the 
 | tt, schematic core | 0.09 | 0.22 | 130 | 704 | | 0.990 each |
 
 The timing of tap 1 on the core in this tree (the first release's core with its switch drivers in
-the flop subcircuit), from `signoff sim signoff/firdac.toml dac --samples 0` at each corner:
+the flop subcircuit) comes from `signoff sim signoff/firdac.toml dac --samples 0` at each corner,
+with `--schematic` added for the schematic core:
 
 | Corner (dac bench) | crossover_skew_ps | gp_rise_ps | gn_rise_ps | gate_skew_ps | deficit_sp_ps | deficit_sn_ps | charge_skew_ps |
 |---|---|---|---|---|---|---|---|
@@ -64,8 +65,8 @@ the flop subcircuit), from `signoff sim signoff/firdac.toml dac --samples 0` at 
 | tt, schematic core | -29.6 | 206.2 | 158.6 | 47.6 | 268.3 | 310.9 | -42.6 |
 
 On this core gate_skew_ps and crossover_skew_ps have opposite signs, so the rising edges alone do
-not set the crossover. The charge skew is three to five times the crossover skew on the extracted
-core and about 1.4 times on the schematic, so most of the extracted asymmetry lies in the settling
+not set the crossover. The charge skew is 2.9 to 5.1 times the crossover skew on the extracted
+core and 1.4 times on the schematic, so most of the extracted asymmetry lies in the settling
 rather than in the crossover instants.
 
 ## Reference and summing-node errors of the bench
