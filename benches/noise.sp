@@ -51,8 +51,10 @@ xpout iref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
 * main dac, the drawn core with its taps static and its currents on
 * With the clock stopped all four taps sink on the same side, so the mirror's noise, which every tap
 * shares, reaches the output in full. In the loop it is multiplied by the tap pattern instead.
+* The register's pd pin is held high to choose its power-down state, because a stopped clock
+* leaves the latches bistable.
 xmir iref 0 vndac vpdac vdd 0 dac_mirror
-xcore 0 0 0 vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
+xcore 0 0 vdd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 
 * next stage, integrator 2 held in reset
 vrst2 rst2 0 {vdd}
