@@ -61,20 +61,22 @@ def track_y(y0, tracks, net):
 def logic_row(sections, x, y0, rail, tracks, terminals):
     for kind, devices in sections:
         start = x
-        for w, ng, s, g, d in devices:
+        for w, ng, s, g, d, *length in devices:
+            l = length[0] if length else 0.13
+            pitch = l + 0.38
             height = w / ng
-            width = 0.3 + ng * 0.51
+            width = 0.3 + ng * pitch
             column = x + width + 0.45
-            put(kind, x, y0, w=f"{w}u", l="0.13u", ng=ng)
+            put(kind, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
             for i in range(ng + 1):
-                xs = x + 0.15 + i * 0.51
+                xs = x + 0.15 + i * pitch
                 net = s if i % 2 == 0 else d
                 if net in SUPPLIES:
                     rect("Metal1", xs - 0.08, y0 + height - 0.2, xs + 0.08, rail + 0.2)
                 else:
                     terminals.setdefault(net, []).append((xs, y0 + 0.1))
             for j in range(ng):
-                rect("GatPoly", x + 0.34 + j * 0.51, y0 - 0.6, x + 0.47 + j * 0.51, y0 - 0.1)
+                rect("GatPoly", x + 0.34 + j * pitch, y0 - 0.6, x + 0.34 + l + j * pitch, y0 - 0.1)
             rect("GatPoly", x + 0.34, y0 - 0.6, column + 0.15, y0 - 0.3)
             via("GatPoly", "Metal1", column, y0 - 0.45)
             terminals.setdefault(g, []).append((column, y0 - 0.45))
@@ -119,38 +121,60 @@ def frange(start, stop, step):
     return values
 
 
-# flip-flop and tap device lists, (w, ng, s, g, d)
+# flip-flop and tap device lists, (w, ng, s, g, d) with the length last where it is not 0.13
 def flop(k, d, q, qb):
     def n(name):
         return f"{name}{k}"
 
     pmos = [
-        (4, 1, "VDD", n("ck"), n("ckb")),
-        (2, 1, "VDD", d, n("n1")),
-        (2, 1, n("n1"), n("ckb"), n("x")),
-        (1, 1, "VDD", n("ckb"), n("y")),
-        (0.5, 1, "VDD", "pdb", n("y")),
-        (5, 1, "VDD", n("y"), n("z")),
-        (5, 1, "VDD", n("z"), q),
-        (2, 1, "VDD", q, qb),
+        (2, 1, "VDD", n("ck"), n("ckb")),
+        (1, 1, "VDD", d, n("m1")),
+        (1, 1, n("m1"), n("ckb"), n("x")),
+        (0.3, 1, "VDD", n("m"), n("x"), 0.5),
+        (4, 1, "VDD", n("x"), n("m")),
+        (4, 1, "VDD", n("m"), n("mb")),
+        (0.3, 1, "VDD", qb, q, 0.5),
+        (4, 1, n("qt"), n("mb"), q),
+        (4, 1, "VDD", n("ck"), n("qt")),
+        (4, 1, n("qt"), n("m"), qb),
+        (0.3, 1, "VDD", q, qb, 0.5),
     ]
     nmos = [
-        (2, 1, "VSS", n("ck"), n("ckb")),
-        (1, 1, "VSS", d, n("x")),
+        (1, 1, "VSS", n("ck"), n("ckb")),
+        (1, 1, "VSS", d, n("m2")),
+        (1, 1, n("m2"), n("ck"), n("x")),
+        (0.3, 1, "VSS", n("m"), n("x"), 0.5),
         (0.5, 1, "VSS", "pd", n("x")),
-        (4, 1, "VSS", n("x"), n("n2")),
-        (4, 1, n("n2"), n("ckb"), n("y")),
-        (3, 1, "VSS", n("y"), n("n3")),
-        (3, 1, n("n3"), n("ckb"), n("z")),
-        (3, 1, "VSS", n("z"), q),
-        (1, 1, "VSS", q, qb),
+        (2, 1, "VSS", n("x"), n("m")),
+        (2, 1, "VSS", n("m"), n("mb")),
+        (0.3, 1, "VSS", qb, q, 0.5),
+        (2, 1, n("qs"), n("mb"), q),
+        (2, 1, "VSS", n("ckb"), n("qs")),
+        (2, 1, n("qs"), n("m"), qb),
+        (0.3, 1, "VSS", q, qb, 0.5),
     ]
     return [("pmos", pmos), ("nmos", nmos)]
 
 
+# switch gate stage, drawn symmetric about its shared clock devices
 def drive(k):
-    pmos = [(1, 1, "VDD", f"q{k}b", f"gp{k}"), (1, 1, "VDD", f"q{k}", f"gn{k}")]
-    nmos = [(0.3, 1, "VSS", f"q{k}b", f"gp{k}"), (0.3, 1, "VSS", f"q{k}", f"gn{k}")]
+    def n(name):
+        return f"{name}{k}"
+
+    pmos = [
+        (0.3, 1, "VDD", n("gn"), n("gp"), 0.5),
+        (4, 1, n("st"), n("mb"), n("gp")),
+        (4, 1, "VDD", n("ck"), n("st")),
+        (4, 1, n("st"), n("m"), n("gn")),
+        (0.3, 1, "VDD", n("gp"), n("gn"), 0.5),
+    ]
+    nmos = [
+        (0.3, 1, "VSS", n("gn"), n("gp"), 0.5),
+        (0.5, 1, n("sb"), n("mb"), n("gp")),
+        (1, 1, "VSS", n("ckb"), n("sb")),
+        (0.5, 1, n("sb"), n("m"), n("gn")),
+        (0.3, 1, "VSS", n("gp"), n("gn"), 0.5),
+    ]
     return pmos, nmos
 
 
@@ -288,17 +312,17 @@ def return_array(x0, y0, x_vpdac, x_lines, x_vdd):
 def main(path):
     x_vss, x_vndac, x_vpdac = 1.5, 3.6, 4.6
     x0 = 7.0
-    flop_pitch = 36.0
-    flop_x = [x0 + 19.5 + flop_pitch * k for k in range(4)]
-    x_sp, x_sn, x_vdd = x0 + 169.0, x0 + 170.0, x0 + 173.0
+    flop_pitch = 51.0
+    flop_x = [x0 + 12.0 + flop_pitch * k for k in range(4)]
+    x_sp, x_sn, x_vdd = x0 + 215.0, x0 + 216.0, x0 + 219.0
     width = x_vdd + 1.5
 
     # return array
     *_, p_top = return_array(x0 + 3.0, 5.0, x_vpdac, {"sp": x_sp, "sn": x_sn}, x_vdd)
     vwire("Metal3", x_vpdac, 5.0 - 1.0, 5.0 + 7 * RETURN_PITCH - 0.6, 0.2)
 
-    # sink array
-    array_x = x0 + 53.0
+    # sink array, centred under the taps
+    array_x = (flop_x[0] + flop_x[3]) / 2 + 22.0 - 4.5 * UNIT_X
     array_y = p_top + 5.0
     x_tails = {k: array_x + (2 * k - 1) * UNIT_X + 3.0 for k in range(1, 5)}
     a_left, a_right, a_bottom, a_top = sink_array(array_x, array_y, x_vndac, x_tails)
@@ -310,46 +334,47 @@ def main(path):
     via("Metal2", "Metal3", x_vss, strap)
 
     # tap row, one tap under each flip-flop
+    # gp and gn run side by side, each beside its own data gate line
     tap_tracks = {}
     for k in range(1, 5):
-        tap_tracks.update({f"q{k}": 0, f"gp{k}": 1, f"gn{k}": 2, f"q{k}b": 3, f"tail{k}": 3 + k})
-    tap_tracks.update({"sp": 8, "sn": 9})
-    tap_y0 = a_top + 1.2 + 9 * TRACK_PITCH + 1.4
-    tap_rail = tap_y0 + 2.6
+        order = ["ck", "st", "mb", "gp", "gn", "m", "sb", "ckb"]
+        tap_tracks.update({f"{name}{k}": i for i, name in enumerate(order)})
+        tap_tracks[f"tail{k}"] = 7 + k
+    tap_tracks.update({"sp": 12, "sn": 13})
+    tap_y0 = a_top + 1.2 + 13 * TRACK_PITCH + 1.4
+    tap_rail = tap_y0 + 4.6
     tap_terminals = {}
     for k in range(1, 5):
         logic_row(tap(k), flop_x[k - 1], tap_y0, tap_rail, tap_tracks, tap_terminals)
     rails(tap_rail, x_vss - 1.0, width, x_vss, x_vdd)
 
     # flop row
-    # nets that switch together are kept off neighbouring tracks, with the static pd and pdb
+    # nets that switch together are kept off neighbouring tracks, with the static pd and c
     # as shields, because their coupling counts twice
-    local = ["ck", "n1", "ckb", "x", "n2", "y", "n3", "z"]
-    shared = ["pd", "q1", "q2", "q3", "q4", "pdb", "c", "q1b", "q2b", "q3b", "q4b", "dn", "dout"]
+    local = ["ck", "m1", "ckb", "x", "m2", "mb", "qt", "m", "qs"]
+    shared = ["pd", "q1", "q2", "q3", "q4", "c", "q1b", "q2b", "q3b", "q4b", "dn", "dout"]
     flop_tracks = {f"{name}{k}": i for i, name in enumerate(local) for k in range(1, 5)}
     flop_tracks.update({name: len(local) + i for i, name in enumerate(shared)})
     flop_y0 = tap_rail + 1.6 + 1.2 + 20 * TRACK_PITCH + 1.4
     flop_rail = flop_y0 + 5.6
     flop_terminals = {}
-    inverter = [("pmos", [(1, 1, "VDD", "pd", "pdb")]), ("nmos", [(0.5, 1, "VSS", "pd", "pdb")])]
-    logic_row(inverter, x0, flop_y0, flop_rail, flop_tracks, flop_terminals)
 
     # bitstream buffer next to the first flop, to keep q1 short
     buffer = [
         ("pmos", [(1, 1, "VDD", "q1", "dn"), (6, 2, "VDD", "dn", "dout")]),
         ("nmos", [(0.5, 1, "VSS", "q1", "dn"), (3, 1, "VSS", "dn", "dout")]),
     ]
-    logic_row(buffer, x0 + 8.0, flop_y0, flop_rail, flop_tracks, flop_terminals)
+    logic_row(buffer, x0, flop_y0, flop_rail, flop_tracks, flop_terminals)
     for k in range(1, 5):
         logic_row(flop(k, "c" if k == 1 else f"q{k - 1}", f"q{k}", f"q{k}b"), flop_x[k - 1], flop_y0,
                   flop_rail, flop_tracks, flop_terminals)
     rails(flop_rail, x_vss - 1.0, width, x_vss, x_vdd)
 
-    # tap states down to the tap row
+    # master outputs and clocks down to the gate stage in the tap row
     flop_extend, tap_extend = {}, {}
     for k, start in enumerate(flop_x, 1):
-        for net in (f"q{k}", f"q{k}b"):
-            x = min(x for x, _ in flop_terminals[net] if x > start) + 0.5
+        for net, offset in ((f"mb{k}", 2.6), (f"m{k}", 3.4), (f"ckb{k}", 4.2)):
+            x = start + offset
             flop_extend[net] = [x]
             tap_extend[net] = [x]
             vwire("Metal3", x, track_y(tap_y0, tap_tracks, net), track_y(flop_y0, flop_tracks, net), 0.1)
@@ -369,15 +394,18 @@ def main(path):
         via("Metal2", "Metal3", x, y)
         label(net, "Metal3", x - 0.2, 0.0, x + 0.2, 0.6)
 
-    # clock tree, equal branches to the four flops
+    # clock tree, equal branches to the four flops, each entering once and running on to its gate stage
     drops = [x + 1.76 for x in flop_x]
     level = [flop_rail + 2.5, flop_rail + 3.5]
     height = flop_rail + 4.5
     for k, x in enumerate(drops, 1):
         y = track_y(flop_y0, flop_tracks, f"ck{k}")
+        y_tap = track_y(tap_y0, tap_tracks, f"ck{k}")
         flop_extend[f"ck{k}"] = [x]
-        vwire("Metal3", x, y - 0.1, level[0], 0.1)
+        tap_extend[f"ck{k}"] = [x]
+        vwire("Metal3", x, y_tap - 0.1, level[0], 0.1)
         via("Metal2", "Metal3", x, y)
+        via("Metal2", "Metal3", x, y_tap)
         via("Metal2", "Metal3", x, level[0])
     pairs = [(drops[0] + drops[1]) / 2, (drops[2] + drops[3]) / 2]
     hwire("Metal2", drops[0] - 0.145, drops[1] + 0.145, level[0], 0.1)
