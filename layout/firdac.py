@@ -169,11 +169,11 @@ def drive(k):
         (0.3, 1, "VDD", n("gp"), n("gn"), 0.5),
     ]
     nmos = [
-        (0.3, 1, "VSS", n("gn"), n("gp"), 0.5),
+        (0.5, 1, "VSS", n("gn"), n("gp")),
         (0.5, 1, n("sb"), n("mb"), n("gp")),
         (1, 1, "VSS", n("ckb"), n("sb")),
         (0.5, 1, n("sb"), n("m"), n("gn")),
-        (0.3, 1, "VSS", n("gp"), n("gn"), 0.5),
+        (0.5, 1, "VSS", n("gp"), n("gn")),
     ]
     return pmos, nmos
 
