@@ -42,6 +42,59 @@ The next step is to draw the complement flop as the mirror image of the true flo
 clock inverter, so that each pair of nodes has the same wiring, with the flop's output stage sized
 up for the added q load.
 
+## Attempt 3: one clocked stage for both switch gates
+
+Each tap register became a master latch, transparent while ck is high, and two clocked stages
+behind it. One gives q and qb for the tap lines. The other launches gp and gn from the falling ck
+edge through one shared clock PMOS (node st) and two 4u pull-ups gated by mb and m, with 0.5u
+pull-downs behind one clock NMOS on ckb (node sb) and a weak cross-coupled keeper. The pd inverter
+went, since the pd clamp pulls the master's x low, and the flip-flop pitch grew to 51 um. The tap
+row's rail had to move up for the 4u devices. DRC and LVS pass.
+
+| dac bench, tap 1 | crossover_ps | clkq_ps | settle_ps | core_mirror_ua |
+|---|---|---|---|---|
+| tt, schematic | 2.3 | 107 | 548 | 179 |
+| tt, extracted | 4.7 | 183.2 | 862 | 223 |
+| ss_cold, extracted | 17.4 | 284.6 | 1304 | 206 |
+
+The rising gate reached half supply after 69 ps at tt (extracted), but the falling gate left vdd
+only after ckb, and crossed half supply at 194 ps. For about 120 ps both switches were fully on
+and the tap current split evenly, which is exactly the half-way level the bench looks for, so the
+crossing instant was set by millivolts on that plateau rather than by either gate's delay.
+
+## Attempt 4: cross pair pulls the falling gate
+
+The cross-coupled NMOS devices of the keeper went from 0.3u/0.5u to 0.5u/0.13u, so that the rising
+gate pulls the other one down as it passes threshold instead of waiting for ckb. On the schematic
+the falling gate then crossed half supply 31 ps after the rising one at tt and the plateau was
+gone. The figures below come from `signoff sim signoff/firdac.toml dac --corner CORNER --samples 0`
+(with `--schematic` where marked). The gate instants (from the falling ck edge to half supply) come
+from a copy of the deck with added measurements.
+
+| dac bench, tap 1 | crossover_ps | gp rise, gn rise | gn fall, gp fall | clkq_ps (q1 rise, fall) |
+|---|---|---|---|---|
+| tt, schematic | 2.0 | 66.1, 66.6 ps | 97.8, 99.4 ps | 107 (94, 107) |
+| ss_cold, schematic | 1.5 | 102.7, 103.5 ps | 156.6, 158.5 ps | 166 (145, 166) |
+| tt, extracted | 1.0 | 93.9, 100.0 ps | 183.2, 184.4 ps | 183.1 (143, 183) |
+| ss_cold, extracted | 9.0 | 153.4, 162.8 ps | 301.3, 301.2 ps | 284.0 (224, 284) |
+
+On the extracted core the falling gates are no faster than in attempt 3. Each gate carries 9 to
+10 fF of wiring (gp1 9.2 fF, gn1 10.2 fF at ss_cold), and a 0.5u pull-down is slow against it.
+gn also rises 6 to 9 ps later than gp, because it carries 1 fF more wiring, 0.6 fF of it to m. The
+stage is drawn with every gate column right of its device and gp and gn on neighbouring tracks,
+so the two halves are not mirror images and the gn stubs cross the gp track.
+
+Clock to q misses at ss_cold on the falling q1, which waits for ckb and the series NMOS pair.
+q1 carries 25 fF of wiring and ckb 14 fF, because ckb and ck now run down to the tap row.
+
+The core and mirror draw 228 uA at tt (extracted) against 180 uA for the first release's core,
+most of it for the wiring of m, mb, ck and ckb down to the tap row.
+
+The next step is to draw the gate stage as a true mirror image about its clock devices, with gp
+and gn on tracks at equal depth and stubs of equal length, and stronger pull-downs so that the
+falling gate follows the rising one on the extracted core too. The clock to q needs a larger local
+clock inverter and q pull-down, or a shorter ckb.
+
 ## Sink unit
 
 The unit's drain headroom limits how far its gm/I can fall. Single stacks at 2.5 uA against their
