@@ -77,6 +77,7 @@ from a copy of the deck with added measurements.
 | ss_cold, schematic | 1.5 | 102.7, 103.5 ps | 156.6, 158.5 ps | 166 (145, 166) |
 | tt, extracted | 1.0 | 93.9, 100.0 ps | 183.2, 184.4 ps | 183.1 (143, 183) |
 | ss_cold, extracted | 9.0 | 153.4, 162.8 ps | 301.3, 301.2 ps | 284.0 (224, 284) |
+| ff_hot, extracted | 0.8 | | | 135 |
 
 On the extracted core the falling gates are no faster than in attempt 3. Each gate carries 9 to
 10 fF of wiring (gp1 9.2 fF, gn1 10.2 fF at ss_cold), and a 0.5u pull-down is slow against it.
