@@ -91,6 +91,13 @@ q1 carries 25 fF of wiring and ckb 14 fF, because ckb and ck now run down to the
 The core and mirror draw 228 uA at tt (extracted) against 180 uA for the first release's core,
 most of it for the wiring of m, mb, ck and ckb down to the tap row.
 
+With c, ck and pd low the master holds, so its operating point is not set by any input. An .op
+deck of the core with the mirror on 10 uA and the summing nodes at 0.55 vdd put every tap in the
+power-down state (q high, gp high, gn low) at tt and ss_cold on both netlists and at ff_hot on the
+extracted one. At ff_hot on the schematic the second tap came up the other way (q2, gp2 low). Every
+gate sat at a rail in every case, but the state is left to the solver and not yet defined by the
+design.
+
 The next step is to draw the gate stage as a true mirror image about its clock devices, with gp
 and gn on tracks at equal depth and stubs of equal length, and stronger pull-downs so that the
 falling gate follows the rising one on the extracted core too. The clock to q needs a larger local
