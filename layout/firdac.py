@@ -58,15 +58,22 @@ def track_y(y0, tracks, net):
     return y0 - 1.2 - TRACK_PITCH * tracks[net]
 
 
-def logic_row(sections, x, y0, rail, tracks, terminals):
+def logic_row(sections, x, y0, rail, tracks, terminals, axes=None):
     for kind, devices in sections:
         start = x
-        for w, ng, s, g, d, *length in devices:
-            l = length[0] if length else 0.13
+        for w, ng, s, g, d, *extra in devices:
+            l = next((e for e in extra if not isinstance(e, str)), 0.13)
+            side = next((e for e in extra if isinstance(e, str)), "right")
             pitch = l + 0.38
             height = w / ng
             width = 0.3 + ng * pitch
-            column = x + width + 0.45
+            columns = []
+            if side in ("left", "both"):
+                columns.append(x + 0.6)
+                x += 1.05
+            first, last = x + 0.34, x + 0.34 + l + (ng - 1) * pitch
+            if side in ("right", "both"):
+                columns.append(x + width + 0.45)
             put(kind, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
             for i in range(ng + 1):
                 xs = x + 0.15 + i * pitch
@@ -77,15 +84,20 @@ def logic_row(sections, x, y0, rail, tracks, terminals):
                     terminals.setdefault(net, []).append((xs, y0 + 0.1))
             for j in range(ng):
                 rect("GatPoly", x + 0.34 + j * pitch, y0 - 0.6, x + 0.34 + l + j * pitch, y0 - 0.1)
-            rect("GatPoly", x + 0.34, y0 - 0.6, column + 0.15, y0 - 0.3)
-            via("GatPoly", "Metal1", column, y0 - 0.45)
-            terminals.setdefault(g, []).append((column, y0 - 0.45))
-            x = column + 0.6
+            low = min([first] + [column - 0.15 for column in columns])
+            high = max([last] + [column + 0.15 for column in columns])
+            rect("GatPoly", low, y0 - 0.6, high, y0 - 0.3)
+            for column in columns:
+                via("GatPoly", "Metal1", column, y0 - 0.45)
+                terminals.setdefault(g, []).append((column, y0 - 0.45))
+            if side == "both" and axes is not None:
+                axes.append(x + width / 2)
+            x += width + (0.6 + 0.45 if side != "left" else 0.0)
 
         # tap strip under the section's rail
         if kind == "pmos":
             put("ntap1", start, rail, w=f"{x - start:.2f}u", l="1.6u")
-            rect("NWell", start - 0.6, y0 - 0.4, x + 0.3, rail + 1.9)
+            rect("NWell", start - 0.6, y0 - 0.4, x + 0.6, rail + 1.9)
         else:
             put("ptap1", start, rail, w=f"{x - start:.2f}u", l="1.6u")
         rect("Metal1", start, rail, x, rail + 1.6)
@@ -147,35 +159,47 @@ def flop(k, d, q, qb):
         (0.5, 1, "VSS", "pd", n("x")),
         (2, 1, "VSS", n("x"), n("m")),
         (2, 1, "VSS", n("m"), n("mb")),
-        (0.3, 1, "VSS", qb, q, 0.5),
-        (2, 1, n("qs"), n("mb"), q),
-        (2, 1, "VSS", n("ckb"), n("qs")),
-        (2, 1, n("qs"), n("m"), qb),
-        (0.3, 1, "VSS", q, qb, 0.5),
+        (1, 1, "VSS", qb, q),
+        (2, 1, q, n("ckb"), n("qsp")),
+        (2, 1, n("qsp"), n("mb"), "VSS"),
+        (2, 1, "VSS", n("m"), n("qsn")),
+        (2, 1, n("qsn"), n("ckb"), qb),
+        (1, 1, qb, q, "VSS"),
     ]
     return [("pmos", pmos), ("nmos", nmos)]
 
 
-# switch gate stage, drawn symmetric about its shared clock devices
-def drive(k):
+# switch gate stage
+# The gn half is drawn right of the clock pmos and the gp half is its mirror image. The cross
+# devices take the other half's gate from a track of their own (gp<k>x, gn<k>x), joined to it under
+# the stage.
+def half(k, gate, other, data, node):
     def n(name):
         return f"{name}{k}"
 
     pmos = [
-        (0.3, 1, "VDD", n("gn"), n("gp"), 0.5),
-        (4, 1, n("st"), n("mb"), n("gp")),
-        (4, 1, "VDD", n("ck"), n("st")),
-        (4, 1, n("st"), n("m"), n("gn")),
-        (0.3, 1, "VDD", n("gp"), n("gn"), 0.5),
+        (4, 1, n("st"), n(data), n(gate)),
+        (0.3, 1, n(gate), n(other) + "x", "VDD", 0.5),
+        (1, 1, n("ckg"), n("ck"), "VDD"),
     ]
     nmos = [
-        (0.5, 1, "VSS", n("gn"), n("gp")),
-        (0.5, 1, n("sb"), n("mb"), n("gp")),
-        (1, 1, "VSS", n("ckb"), n("sb")),
-        (0.5, 1, n("sb"), n("m"), n("gn")),
-        (0.5, 1, "VSS", n("gp"), n("gn")),
+        (0.5, 1, "VSS", n(data), n(node)),
+        (1, 1, n(node), n("ckg"), n(gate)),
+        (0.5, 1, n(gate), n(other) + "x", "VSS"),
+        (0.5, 1, n("ckg"), n("ck"), "VSS"),
     ]
     return pmos, nmos
+
+
+def mirror(devices):
+    return [(w, ng, d, g, s, *extra, "left") for w, ng, s, g, d, *extra in reversed(devices)]
+
+
+def drive(k):
+    right_p, right_n = half(k, "gn", "gp", "m", "sbn")
+    left_p, left_n = half(k, "gp", "gn", "mb", "sbp")
+    axis = [(4, 2, "VDD", f"ck{k}", f"st{k}", "both")]
+    return mirror(left_n), mirror(left_p) + axis + right_p, right_n
 
 
 def steer(k):
@@ -185,8 +209,9 @@ def steer(k):
 
 
 def tap(k):
-    (drive_p, drive_n), (steer_p, steer_n) = drive(k), steer(k)
-    return [("pmos", drive_p + steer_p), ("nmos", drive_n + steer_n)]
+    (left, pmos, right), (steer_p, steer_n) = drive(k), steer(k)
+    swp, swn = steer_n
+    return [("nmos", mirror([swp]) + left), ("pmos", steer_p + pmos), ("nmos", right + [swn])]
 
 
 # sink array
@@ -334,19 +359,36 @@ def main(path):
     via("Metal2", "Metal3", x_vss, strap)
 
     # tap row, one tap under each flip-flop
-    # gp and gn run side by side, each beside its own data gate line
+    # mirrored nets share a depth, each on its own side of the axis
+    depth = {"ck": 0, "ckg": 1, "st": 2, "mb": 3, "m": 3, "sbp": 4, "sbn": 4, "gp": 5, "gn": 5}
     tap_tracks = {}
     for k in range(1, 5):
-        order = ["ck", "st", "mb", "gp", "gn", "m", "sb", "ckb"]
-        tap_tracks.update({f"{name}{k}": i for i, name in enumerate(order)})
-        tap_tracks[f"tail{k}"] = 7 + k
-    tap_tracks.update({"sp": 12, "sn": 13})
-    tap_y0 = a_top + 1.2 + 13 * TRACK_PITCH + 1.4
+        tap_tracks.update({f"{name}{k}": i for name, i in depth.items()})
+        tap_tracks.update({f"gp{k}x": 6, f"gn{k}x": 6, f"tail{k}": 9 + k})
+    tap_tracks.update({"sp": 14, "sn": 15})
+    tap_y0 = a_top + 1.2 + 15 * TRACK_PITCH + 1.4
     tap_rail = tap_y0 + 4.6
     tap_terminals = {}
+    axes = []
     for k in range(1, 5):
-        logic_row(tap(k), flop_x[k - 1], tap_y0, tap_rail, tap_tracks, tap_terminals)
+        logic_row(tap(k), flop_x[k - 1], tap_y0, tap_rail, tap_tracks, tap_terminals, axes)
     rails(tap_rail, x_vss - 1.0, width, x_vss, x_vdd)
+
+    # each gate joins its cross devices on the other side through a jumper below the stage, gp's
+    # on the first spare track and gn's on the second, with equal lengths of M3
+    tap_extend = {}
+    for k, axis in enumerate(axes, 1):
+        x_a = max(x for x, _ in tap_terminals[f"gp{k}"]) + 0.25
+        x_b = min(x for x, _ in tap_terminals[f"gp{k}x"]) + 0.3
+        y = {i: track_y(tap_y0, {"i": i}, "i") for i in (5, 6, 7, 8)}
+        for gate, a, b, level in ((f"gp{k}", x_a, x_b, 7), (f"gn{k}", 2 * axis - x_a, 2 * axis - x_b, 8)):
+            tap_extend[gate] = [a]
+            vwire("Metal3", a, y[8] - 0.1, y[5] + 0.1, 0.1)
+            vwire("Metal3", b, y[8] - 0.1, y[6] + 0.1, 0.1)
+            hwire("Metal2", min(a, b) - 0.145, max(a, b) + 0.145, y[level])
+            for x, i in ((a, 5), (a, level), (b, level), (b, 6)):
+                via("Metal2", "Metal3", x, y[i])
+        assert 2 * axis - x_a - x_a > 0.8
 
     # flop row
     # nets that switch together are kept off neighbouring tracks, with the static pd and c
@@ -354,6 +396,7 @@ def main(path):
     local = ["ck", "m1", "ckb", "x", "m2", "mb", "qt", "m", "qs"]
     shared = ["pd", "q1", "q2", "q3", "q4", "c", "q1b", "q2b", "q3b", "q4b", "dn", "dout"]
     flop_tracks = {f"{name}{k}": i for i, name in enumerate(local) for k in range(1, 5)}
+    flop_tracks.update({f"{name}{k}": local.index("qs") for name in ("qsp", "qsn") for k in range(1, 5)})
     flop_tracks.update({name: len(local) + i for i, name in enumerate(shared)})
     flop_y0 = tap_rail + 1.6 + 1.2 + 20 * TRACK_PITCH + 1.4
     flop_rail = flop_y0 + 5.6
@@ -370,11 +413,11 @@ def main(path):
                   flop_rail, flop_tracks, flop_terminals)
     rails(flop_rail, x_vss - 1.0, width, x_vss, x_vdd)
 
-    # master outputs and clocks down to the gate stage in the tap row
-    flop_extend, tap_extend = {}, {}
-    for k, start in enumerate(flop_x, 1):
-        for net, offset in ((f"mb{k}", 2.6), (f"m{k}", 3.4), (f"ckb{k}", 4.2)):
-            x = start + offset
+    # master outputs down to the gate stage, a mirrored pair about its axis
+    flop_extend = {}
+    for k, axis in enumerate(axes, 1):
+        x_mb = max(x for x, _ in tap_terminals[f"mb{k}"]) - 0.3
+        for net, x in ((f"mb{k}", x_mb), (f"m{k}", 2 * axis - x_mb)):
             flop_extend[net] = [x]
             tap_extend[net] = [x]
             vwire("Metal3", x, track_y(tap_y0, tap_tracks, net), track_y(flop_y0, flop_tracks, net), 0.1)
@@ -394,8 +437,8 @@ def main(path):
         via("Metal2", "Metal3", x, y)
         label(net, "Metal3", x - 0.2, 0.0, x + 0.2, 0.6)
 
-    # clock tree, equal branches to the four flops, each entering once and running on to its gate stage
-    drops = [x + 1.76 for x in flop_x]
+    # clock tree, equal branches to the four flops, each entering once on its gate stage's axis
+    drops = axes
     level = [flop_rail + 2.5, flop_rail + 3.5]
     height = flop_rail + 4.5
     for k, x in enumerate(drops, 1):
