@@ -61,9 +61,15 @@ def track_y(y0, tracks, net):
 def logic_row(sections, x, y0, rail, tracks, terminals, axes=None):
     for kind, devices in sections:
         start = x
+        previous = None
         for w, ng, s, g, d, *extra in devices:
             l = next((e for e in extra if not isinstance(e, str)), 0.13)
             side = next((e for e in extra if isinstance(e, str)), "right")
+            if previous == "left" and side == "right":
+                if axes is not None:
+                    axes.append(x + 0.525)
+                x += 1.05
+            previous = side
             pitch = l + 0.38
             height = w / ng
             width = 0.3 + ng * pitch
@@ -146,9 +152,10 @@ def flop(k, d, q, qb):
         (4, 1, "VDD", n("x"), n("m")),
         (4, 1, "VDD", n("m"), n("mb")),
         (0.3, 1, "VDD", qb, q, 0.5),
-        (4, 1, n("qt"), n("mb"), q),
-        (4, 1, "VDD", n("ck"), n("qt")),
-        (4, 1, n("qt"), n("m"), qb),
+        (4, 1, q, n("ck"), n("qtp")),
+        (4, 1, n("qtp"), n("mb"), "VDD"),
+        (4, 1, "VDD", n("m"), n("qtn")),
+        (4, 1, n("qtn"), n("ck"), qb),
         (0.3, 1, "VDD", q, qb, 0.5),
     ]
     nmos = [
@@ -159,12 +166,12 @@ def flop(k, d, q, qb):
         (0.5, 1, "VSS", "pd", n("x")),
         (2, 1, "VSS", n("x"), n("m")),
         (2, 1, "VSS", n("m"), n("mb")),
-        (1, 1, "VSS", qb, q),
-        (2, 1, q, n("ckb"), n("qsp")),
-        (2, 1, n("qsp"), n("mb"), "VSS"),
-        (2, 1, "VSS", n("m"), n("qsn")),
-        (2, 1, n("qsn"), n("ckb"), qb),
-        (1, 1, qb, q, "VSS"),
+        (0.5, 1, "VSS", qb, q),
+        (3, 1, q, n("ckb"), n("qsp")),
+        (3, 1, n("qsp"), n("mb"), "VSS"),
+        (3, 1, "VSS", n("m"), n("qsn")),
+        (3, 1, n("qsn"), n("ckb"), qb),
+        (0.5, 1, qb, q, "VSS"),
     ]
     return [("pmos", pmos), ("nmos", nmos)]
 
@@ -178,13 +185,14 @@ def half(k, gate, other, data, node):
         return f"{name}{k}"
 
     pmos = [
-        (4, 1, n("st"), n(data), n(gate)),
+        (4, 1, "VDD", n(data), n("st" + node)),
+        (4, 1, n("st" + node), n("ck"), n(gate)),
         (0.3, 1, n(gate), n(other) + "x", "VDD", 0.5),
         (1, 1, n("ckg"), n("ck"), "VDD"),
     ]
     nmos = [
-        (0.5, 1, "VSS", n(data), n(node)),
-        (1, 1, n(node), n("ckg"), n(gate)),
+        (0.5, 1, "VSS", n(data), n("sb" + node)),
+        (1, 1, n("sb" + node), n("ckg"), n(gate)),
         (0.5, 1, n(gate), n(other) + "x", "VSS"),
         (0.5, 1, n("ckg"), n("ck"), "VSS"),
     ]
@@ -196,10 +204,9 @@ def mirror(devices):
 
 
 def drive(k):
-    right_p, right_n = half(k, "gn", "gp", "m", "sbn")
-    left_p, left_n = half(k, "gp", "gn", "mb", "sbp")
-    axis = [(4, 2, "VDD", f"ck{k}", f"st{k}", "both")]
-    return mirror(left_n), mirror(left_p) + axis + right_p, right_n
+    right_p, right_n = half(k, "gn", "gp", "m", "n")
+    left_p, left_n = half(k, "gp", "gn", "mb", "p")
+    return mirror(left_n), mirror(left_p) + right_p, right_n
 
 
 def steer(k):
@@ -360,12 +367,12 @@ def main(path):
 
     # tap row, one tap under each flip-flop
     # mirrored nets share a depth, each on its own side of the axis
-    depth = {"ck": 0, "ckg": 1, "st": 2, "mb": 3, "m": 3, "sbp": 4, "sbn": 4, "gp": 5, "gn": 5}
+    depth = {"ck": 0, "ckg": 1, "stp": 2, "stn": 2, "mb": 3, "m": 3, "sbp": 4, "sbn": 4, "gp": 5, "gn": 5}
     tap_tracks = {}
     for k in range(1, 5):
         tap_tracks.update({f"{name}{k}": i for name, i in depth.items()})
         tap_tracks.update({f"gp{k}x": 6, f"gn{k}x": 6, f"tail{k}": 9 + k})
-    tap_tracks.update({"sp": 14, "sn": 15})
+    tap_tracks.update({"sp": 15, "sn": 14})
     tap_y0 = a_top + 1.2 + 15 * TRACK_PITCH + 1.4
     tap_rail = tap_y0 + 4.6
     tap_terminals = {}
@@ -394,9 +401,11 @@ def main(path):
     # nets that switch together are kept off neighbouring tracks, with the static pd and c
     # as shields, because their coupling counts twice
     local = ["ck", "m1", "ckb", "x", "m2", "mb", "qt", "m", "qs"]
-    shared = ["pd", "q1", "q2", "q3", "q4", "c", "q1b", "q2b", "q3b", "q4b", "dn", "dout"]
+    shared = ["q1", "q3", "pd", "q2", "q4", "c", "q1b", "q2b", "q3b", "q4b", "dn", "dout"]
     flop_tracks = {f"{name}{k}": i for i, name in enumerate(local) for k in range(1, 5)}
-    flop_tracks.update({f"{name}{k}": local.index("qs") for name in ("qsp", "qsn") for k in range(1, 5)})
+    for k in range(1, 5):
+        flop_tracks.update({f"qsp{k}": local.index("qs"), f"qsn{k}": local.index("qs")})
+        flop_tracks.update({f"qtp{k}": local.index("qt"), f"qtn{k}": local.index("qt")})
     flop_tracks.update({name: len(local) + i for i, name in enumerate(shared)})
     flop_y0 = tap_rail + 1.6 + 1.2 + 20 * TRACK_PITCH + 1.4
     flop_rail = flop_y0 + 5.6
