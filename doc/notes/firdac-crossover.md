@@ -103,6 +103,35 @@ and gn on tracks at equal depth and stubs of equal length, and stronger pull-dow
 falling gate follows the rising one on the extracted core too. The clock to q needs a larger local
 clock inverter and q pull-down, or a shorter ckb.
 
+## Attempt 5: a mirrored gate stage with its clock devices at the gates
+
+The gate stage was redrawn as two halves mirrored about one clock entry, gp and gn on tracks at
+equal depth with stubs of equal length. A shared clock PMOS at the supply let gp discharge into gn
+through both data PMOS while m and mb were briefly low together, so each half now has its data
+pull-up at VDD and its own clock PMOS at its gate, and the clocked pull-downs sit at the gates too.
+The q stage got the same order, with its cross pair at 0.5u. With the q stage's NMOS stack at 2u,
+clock to q was 253.7 ps at ss_cold on the falling q1, which waits for ckb, and a 3u stack gave
+224.8 ps. DRC and LVS pass. From `signoff sim signoff/firdac.toml dac --corner CORNER --samples 0`
+(extracted core):
+
+| Corner | crossover_skew_ps | gp_rise_ps | gn_rise_ps | charge_skew_ps | clkq_ps | settle_ps |
+|---|---|---|---|---|---|---|
+| tt | -5.5 | 85.8 | 86.2 | -30.0 | 145 | 1046 |
+| ss_cold | -9.3 | 133.7 | 134.5 | -34.2 | 225 | 1260 |
+| ff_hot | -5.6 | 56.7 | 57.1 | -26.1 | 100 | 619 |
+
+The rising gates now match within 0.8 ps, so the drive is no longer the cause. The instant towards
+sn is still later, and the charge delivered in the first period after a change is 26 to 34 ps short
+towards sn against sp, so the remaining difference comes from the tail's and the pins' settling
+after the switches, which differs with the side. Attempt 4 read 1.0 and 0.8 ps at tt and ff_hot
+because its gn rose 6 ps late and that offset the side's slower settling, while at ss_cold it read
+9.0 ps. dac_crossover stays open at 5.5, 9.3 and 5.6 ps.
+
+The next change is on the side after the switches: sp and sn drawn as a mirrored pair from the
+switch drains to the pins with equal wiring and equal coupling to the gate lines, and the tail's
+settling made faster, which the filtered reference line (no vndac kick) and a smaller tail
+capacitance both help.
+
 ## Sink unit
 
 The unit's drain headroom limits how far its gm/I can fall. Single stacks at 2.5 uA against their
