@@ -234,8 +234,89 @@ plan for the second release. The rows below are those of the drawn DAC and its r
      - Matched complementary switch drive, settling within 500 ps, the filtered gate line, the
        crossover skew measured and applied in the model, a dynamic-error bench on a recorded
        bitstream, and the loop's spectrum on transistors beside the model.
-     - dac bench figures ``crossover_ps`` and ``crossover_skew_ps``, row dac_crossover (missed,
-       -31.5 to -43.5 ps, pending); the dynerr bench and row dac_dynamic_error; the model's
-       ``+skew_ps`` and ``test_model_crossover_skew_gives_an_even_harmonic``; ``make spectrum``
-       (``doc/loop-spectrum.md``, before the mends). Complementary flops halved the extracted
-       skew but were not kept (``doc/notes/firdac-crossover.md``).
+     - dac bench figures ``crossover_ps``, ``crossover_skew_ps``, ``gp_rise_ps``,
+       ``gn_rise_ps`` and ``charge_skew_ps``; row dac_crossover (missed, 5.5 to 9.3 ps on the
+       one-stage drive, pending, 31.5 to 43.5 ps before); the dynerr bench and row
+       dac_dynamic_error; the model's ``+skew_ps``, which the model bench takes from the dac
+       deck at its corner, and ``test_model_crossover_skew_gives_an_even_harmonic``;
+       ``make spectrum`` (``doc/loop-spectrum.md``, before and after the drive's mend).
+
+Fourth review
+-------------
+
+Findings 28 to 31 come from reading the drawn core's first measurements, and 34 and 35 from a
+review of the amendments that followed, which worked their numbers at the corners. The rows below
+are those of the drawn core. Findings 32, 33 and 36 belong to the filtered reference line and
+stand with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The sinks' gates leak about 5 nA at ff_hot, so a filter resistance near 400 kOhm moves
+       the full scale by about 1 %, and a boost that ends with the diode node 14 mV high leaves
+       an error that decays with the filter's R C once the bypass opens.
+     - high
+     - R, C and the vndac diode chosen together (at most 0.25 % of full scale from leakage at
+       ff_hot, corner near 100 kHz), the top finger shrunk as the bottom finger grows, and the
+       bypass timed by the sequencer.
+     - Pending with the filter (``dac_reference_filter``). The larger bottom finger is tried in
+       ``doc/notes/firdac-crossover.md`` (section Sink unit); dac_full_scale holds at every
+       corner on the extracted core.
+   * - 29
+     - Complementary flops brought the schematic's crossover difference under 1 ps but left
+       14.6 to 27.5 ps extracted, because the twin's nodes carried 40 to 90 % more wiring, and
+       their load took clock to q past 250 ps at ss_cold.
+     - high
+     - Both switch gates launched by one clocked stage through matched pull-ups, drawn as mirror
+       images with one clock entry, and the q stage sized for the added load.
+     - dac bench figures ``gp_rise_ps`` and ``gn_rise_ps`` (within 0.4 to 0.8 ps of each other
+       at tt, ss_cold and ff_hot, extracted); row dac_clock_to_q, met (145, 225 and 100 ps);
+       row dac_crossover, missed (pending, ``doc/notes/firdac-crossover.md``, attempt 5).
+   * - 30
+     - A single tap settles to 1 % in 305 ps on the reworked schematic and 1001 ps extracted at
+       tt, because the tail net that joins a tap's five units to its switch pair carries the
+       array's wiring.
+     - high
+     - A local tail node, by a switch pair at each unit or one cascode a tap in place of the
+       units' top fingers.
+     - Row dac_settling, missed (pending, 1046, 1260 and 619 ps). Both local-tail cells were
+       drawn, passed DRC and LVS and settled more slowly extracted, the cascode on its own
+       drain capacitance and the unit switch pairs on the coupling within the gate pairs, so
+       neither was kept (``doc/notes/dac_cell.md``).
+   * - 31
+     - The model with the crossover difference applied per transition needs about 80 ps for the
+       -53 dBc second harmonic seen on transistors, not 10 to 20 ps, so the difference explains
+       only part of the loop's loss.
+     - medium
+     - None to the mends. dac_dynamic_error measures the whole, and the loop's spectrum after
+       the mends decides.
+     - The dynerr bench and row dac_dynamic_error (pending); the spectrum table after the mends
+       in ``doc/loop-spectrum.md``; row sndr on the model with the dac deck's
+       ``crossover_skew_ps`` at its corner.
+   * - 34
+     - Under a switch with VDD on its gate the source sits near 0.43 V at ss_cold, so a cascode
+       stacked under the switches leaves the units' drains near 0.33 V, where they lose 0.8 to
+       1.2 % against the 0.33 % left of dac_full_scale.
+     - high
+     - A switch pair at each unit, or the tap's cascode in place of the units' top fingers, so
+       that no device is stacked; headroom counted from the switch's gate-source voltage.
+     - Row dac_full_scale at ss_cold on the extracted core (1.71 %, met). The tap cascode read
+       1.73 % there and the unit switch pairs 1.97 % (``doc/notes/dac_cell.md``).
+   * - 35
+     - A cross-coupled pair at the switches leaves the crossover at each gate's own rising
+       delay, wiring included, and an NMOS pair pulls the crossing to mid-rail and starves the
+       tail.
+     - high
+     - One clocked stage drives both gates through matched pull-ups with a high crossing,
+       mirrored layout, and the dac bench times the rising edges at the switches.
+     - dac bench figures ``gp_rise_ps``, ``gn_rise_ps``, ``gate_skew_ps`` and
+       ``charge_skew_ps`` (``test_dac_bench.py`` on ideal waveforms). With the gates matched,
+       the charge deficit towards sn stays 26 to 34 ps larger, so what is left of the
+       crossover difference follows the settling after the switches.
