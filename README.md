@@ -19,7 +19,7 @@ inp/inn --R_in--+--[OTA1, C1 bank]-x1--+--R_2--[OTA2, C2 bank]-x2--+
      (4 taps of I_D/4)                 summer -> [preamp -> StrongARM -> SR] -> c
                 ^                                ^                              |
                 |        compensation DAC (4 taps into the summer)              |
-                +------- q1..q4 <- TSPC chain (falling edge) <------------------+
+                +------- q1..q4 <- tap chain (falling edge) <-------------------+
                                         q1 -> dout
 clk -> clkbuf (gated by pd) -> comparator (rising), chain (falling), sequencer
 pd -> sequencer -> bias_en, rst_int, ready;  bias (beta multiplier) -> OTAs, comparator, vcm

@@ -146,3 +146,61 @@ the diode voltage:
 
 The 1u/10u finger gave a unit sigma of 0.84 % over 30 mismatch samples at tt (schematic core), but
 needs about 0.4 V of drain, so the mirror's units and the returns must be set for it together.
+
+### Larger bottom finger
+
+The unit was tried with a 1.4u/7u bottom finger (9.8 um2, gm/I 7.1 /V at tt against
+7.8 /V) under three top fingers, with the mirror's units following it. The compensation cells' sinks followed too, with the top kept at
+0.6 of the unit's width per finger. A DC Monte Carlo of 300 single stacks at tt (schematic, drain at
+0.5 V) gives 0.85 % unit sigma, against 1.52 % for the 1u/4u unit in the same test.
+
+A smaller top finger costs full scale at ss_cold. There the tap's switch source sits near 0.43 V,
+below the mirror's diodes at about 0.51 V, so the sinks' output conductance shows directly in the
+full scale. A DC run of the mirror with one tap held at 0.38 V (ss_cold, schematic) gives the
+tap's current error for each unit:
+
+| Unit (bottom, top) | Gate area a unit | Tap error at 0.38 V, ss_cold |
+|---|---|---|
+| 1u/4u, 8u/1u | 12 um2 | -0.38 % |
+| 1.4u/7u, 4u/1u | 13.8 um2 | -1.20 % |
+| 1.4u/7u, 8u/1u | 17.8 um2 | -0.52 % |
+| 1.4u/7u, 10u/0.8u | 17.8 um2 | -0.43 % |
+
+The dac bench moved further than these DC figures. The 4u/1u top took dac_full_scale from 1.71 % to
+2.76 % at ss_cold, and the 8u/1u top to 2.01 %, so both missed the 2 % row. The 10u/0.8u top holds
+it with 0.06 % to spare, at about 1.5 times the old gate area on vndac. The wider top adds drain
+capacitance to the tail node, and settling is slower than with the old unit at every corner.
+
+| dac bench, extracted core | fs_err_pct | cm_err_pct | clkq_ps | settle_ps | crossover_ps |
+|---|---|---|---|---|---|
+| tt, 1u/4u under 8u/1u | 0.20 | | | 1046 | 5.5 |
+| ss_cold, 1u/4u under 8u/1u | 1.71 | 0.24 | 224.8 | 1260 | 9.3 |
+| ff_hot, 1u/4u under 8u/1u | 0.96 | | | 619 | 5.6 |
+| tt, 1.4u/7u under 4u/1u | 0.17 | 0.35 | 145 | 931 | 6.1 |
+| ss_cold, 1.4u/7u under 4u/1u | 2.76 | 1.27 | 224.8 | 1126 | 11.2 |
+| tt, 1.4u/7u under 8u/1u | 0.53 | 0.19 | 145 | 1145 | 5.1 |
+| ss_cold, 1.4u/7u under 8u/1u | 2.01 | 0.54 | 224.8 | 1378 | 8.7 |
+| tt, 1.4u/7u under 10u/0.8u | 0.64 | 0.21 | 145 | 1223 | 4.7 |
+| ss_cold, 1.4u/7u under 10u/0.8u | 1.94 | 0.47 | 224.8 | 1468 | 8.3 |
+| ff_hot, 1.4u/7u under 10u/0.8u | 0.18 | 0.20 | 100.3 | 732 | 5.1 |
+
+These come from `signoff sim signoff/firdac.toml dac --corner CORNER --samples 0`, each unit with its
+own redrawn array. The 4u/1u and 8u/1u units were not run at ff_hot. The dacref bench has not been
+rerun, and the boost branches, sized against the old va, are unchanged.
+
+Over 30 mismatch samples at tt (dac bench, extracted core, `signoff sim signoff/firdac.toml dac
+--corner tt --samples 30 -j 2`) unit_dev_pct has a sigma of 0.97 % (mean -0.09 %), against 1.59 %
+for the 1u/4u unit, so dac_tap_mismatch holds with little margin. It sits above the 0.85 % of the DC
+Monte Carlo. A longer bottom finger would lower the sigma but raises the diode voltage, and with it
+the full-scale error at ss_cold.
+
+The three tries, with the switch pair at each unit (0.77 % over 30 samples, extracted, in
+doc/notes/dac_cell.md) and the 1u/10u finger above, are the recorded attempts at dac_tap_mismatch.
+The core keeps the 1u/4u unit. The 10u/0.8u top meets the row, but it leaves 0.06 % of the locked
+full-scale row at ss_cold, slows settling by 17 % at every corner and puts 1.5 times the gate area
+on vndac, whose leakage sets the filtered line's resistance. A single-bit FIR DAC turns a unit's
+error into a small change of the taps' weights, which stays linear, while settling and full scale
+are the rows that bind. The next change is to bring the mirror's diodes to the sinks' drain
+voltage (a replica of the tap switch over the vndac diode, and the cascoded PMOS diode and copy of
+the filtered line's rework), so that a larger bottom finger under a short top finger keeps its full
+scale at ss_cold.
