@@ -45,3 +45,31 @@ settling and its kicks into vndac, which the model does not carry.
 
 The model-with-skew column was run from the decks' logs of the extracted run above and the dac
 bench's skew at tt (`signoff sim signoff/firdac.toml dac --corner tt` on the same netlists).
+
+## After the mend of the switch drive
+
+Run on the netlists in this tree: both switch gates of a tap launched by one clocked stage and
+drawn as mirror images, the q stage on its own clocked outputs, the same 1u/4u sink units and the
+unfiltered DAC reference, trim code 011, reltol 1e-3. The tones, records and measurement are those
+above. The dac deck of the same run gave a crossover skew of -5.5 ps on the extracted core and
+-0.7 ps on the schematic core, and the last model column applies it per transition. The wall times
+come from a machine running nine simulations on eight cores at low priority, so they are longer
+than the runs' CPU time.
+
+| Core | Tone | SNDR | H2 | H3 | Model SNDR | Model H2 | Model H3 | Model SNDR with skew | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | 375 kHz (bin 3) | 63.0 dB | -71.2 dBc | -82.4 dBc | 60.0 dB | -70.8 dBc | -77.5 dBc | 57.9 dB | 125 min |
+| extracted | 625 kHz (bin 5) | 55.4 dB | -69.6 dBc | -57.0 dBc | 63.8 dB | -73.0 dBc | -71.1 dBc | 60.3 dB | 127 min |
+| schematic | 375 kHz (bin 3) | 59.7 dB | -65.5 dBc | -76.0 dBc | 57.9 dB | -76.0 dBc | -79.8 dBc | 59.4 dB | 107 min |
+| schematic | 625 kHz (bin 5) | 64.0 dB | -77.8 dBc | -67.8 dBc | 65.5 dB | -79.9 dBc | -67.3 dBc | 57.9 dB | 110 min |
+
+The second harmonic fell from -52 to -55 dBc before the mend to -65 to -78 dBc, within 0.4 to 10.5
+dB of the model's, and three of the four records now lie within 3 dB of the model with the same
+figures, two of them above it. No record meets the goal of 1.5 dB, the nearest being the schematic
+core at 625 kHz, 1.51 dB under the model. The extracted core at 625 kHz lies 8.4 dB under the model,
+and its figure at bin 15 (H3) of -57 dBc is shaped noise at the band edge, 14 dB above the model's.
+The two model columns, which differ only by a skew of 0.7 or 5.5 ps, already differ by 1.5 to 7.6
+dB, so a 1024-sample record cannot separate a gap of that size from the record's scatter. The
+extracted core's slow settling (1046 ps at tt) and its kicks into vndac are the likely cause of the
+excess at the band edge. dac_settling and dac_dynamic_error measure them, and no run here separates
+them.

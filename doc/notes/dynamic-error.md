@@ -73,6 +73,18 @@ The row asks at most -68 dBc and is missed at every corner. A run at tt on a rew
 matched switch drive and a filtered gate line, which is not in the netlist, gave -86.2 dBc on the
 schematic (reltol 1e-3, 400 ps, 503 s of CPU).
 
+On the core with both switch gates launched by one clocked stage (extracted, the same unfiltered
+mirror), the clean-clone run of `make test` gave:
+
+| Corner | residual_dbc | full_scale_ua | delay_ps | tap1 | lag1 | Wall time beside the other benches |
+|---|---|---|---|---|---|---|
+| tt | no value | | | | | past the 45-minute time-out |
+| ss_cold | no value | | | | | stopped at 89 ns |
+| ff_hot | -72.4 | 56.2 | 166 | 0.979 | 0.021 | 45 min |
+
+At ff_hot the residual fell by 14.6 dB and meets the row there. The lag term, the share of a tap's
+charge that arrives one period late, fell from 0.031 to 0.021.
+
 ## Crossover skew in the model
 
 The model (model/essfir_model.sv) takes the dac bench's crossover_skew_ps as +skew_ps. In each
@@ -108,3 +120,12 @@ flip-flop switches. The deck now sets reltol 1e-3 with a 400 ps limit, as the lo
 which halved the run at a numerical floor far below the row (see Method). With the core extracted
 (373 devices and 827 capacitors in place of about 190 devices) the run at reltol 1e-4 had not
 finished at tt after 30 minutes, so the bench needs its own time-out.
+
+**The one-stage drive in the deck.** The tap register of the mended core, a master latch and two
+clocked stages a tap, makes the run slower. In the clean-clone run the ff_hot run took 45 minutes beside essfir's
+benches, the tt run passed the 45-minute time-out, and the ss_cold run stopped 89 ns in, where
+ngspice reported a time step too small at pd. pd is held low through 50 Ohm, and every register's
+pd device and the mirror's clamps hang on it. The same deck reached 300 ns with the step ceiling at
+100 ps or with reltol at 1e-4, which points to the solver at the 400 ps ceiling rather than to the
+circuit. The next run of the bench sets the ceiling and the time-out together for this core.
+
