@@ -111,7 +111,7 @@ The model bench applies tap 1's crossover skew from the dac deck of its corner p
 (-5.5, -9.3 and -5.6 ps at tt, ss_cold and ff_hot), so the sndr row carries the measured
 crossover, but not the tails' slow settling or their kicks into vndac. The dynamic-error bench gave
 -72.4 dBc at ff_hot. At tt it had not finished within its 45-minute time-out beside the other
-configuration's benches, and at ss_cold ngspice stopped 89 ns into the run with a time step too
+configuration's benches (run alone afterwards it gave -70.4 dBc in 19 minutes), and at ss_cold ngspice stopped 89 ns into the run with a time step too
 small at pd (`doc/notes/dynamic-error.md`). The whole macro on transistors converting a sine at tt
 now lies between 3 dB above and 8.4 dB under the model with the same figures, its second harmonic
 at -65 to -78 dBc against -52 to -55 dBc before the switch drive was mended

@@ -82,7 +82,9 @@ mirror), the clean-clone run of `make test` gave:
 | ss_cold | no value | | | | | stopped at 89 ns |
 | ff_hot | -72.4 | 56.2 | 166 | 0.979 | 0.021 | 45 min |
 
-At ff_hot the residual fell by 14.6 dB and meets the row there. The lag term, the share of a tap's
+Run alone afterwards (`signoff sim signoff/firdac.toml dynerr --corner tt`, extracted core, 19
+minutes of wall time), tt gave -70.4 dBc with full_scale_ua 50.6, delay_ps 189, tap1 0.976 and lag1
+0.024. At ff_hot the residual fell by 14.6 dB and at tt by 17.7 dB, and both meet the row. The lag term, the share of a tap's
 charge that arrives one period late, fell from 0.031 to 0.021.
 
 ## Crossover skew in the model
