@@ -112,7 +112,8 @@ The model bench applies tap 1's crossover skew from the dac deck of its corner p
 crossover, but not the tails' slow settling or their kicks into vndac. The dynamic-error bench gave
 -72.4 dBc at ff_hot. At tt it had not finished within its 45-minute time-out beside the other
 configuration's benches (run alone afterwards it gave -70.4 dBc in 19 minutes), and at ss_cold ngspice stopped 89 ns into the run with a time step too
-small at pd (`doc/notes/dynamic-error.md`). The whole macro on transistors converting a sine at tt
+small at pd, where a copy of the deck with a 100 ps step ceiling gave -71.0 dBc
+(`doc/notes/dynamic-error.md`). The whole macro on transistors converting a sine at tt
 now lies between 3 dB above and 8.4 dB under the model with the same figures, its second harmonic
 at -65 to -78 dBc against -52 to -55 dBc before the switch drive was mended
 (`doc/loop-spectrum.md`, `make spectrum`).

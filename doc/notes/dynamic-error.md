@@ -84,7 +84,11 @@ mirror), the clean-clone run of `make test` gave:
 
 Run alone afterwards (`signoff sim signoff/firdac.toml dynerr --corner tt`, extracted core, 19
 minutes of wall time), tt gave -70.4 dBc with full_scale_ua 50.6, delay_ps 189, tap1 0.976 and lag1
-0.024. At ff_hot the residual fell by 14.6 dB and at tt by 17.7 dB, and both meet the row. The lag term, the share of a tap's
+0.024. A copy of the ss_cold deck from that run with the step ceiling at 100 ps (run alone with
+ngspice, 23 minutes of wall time, the bench's own post-processing) gave -71.0 dBc with
+full_scale_ua 45.8, delay_ps 260, tap1 0.967 and lag1 0.034. The residual fell by 14.6, 17.7 and
+24.4 dB at ff_hot, tt and ss_cold, and each figure meets the row, but only ff_hot's comes from the
+bench as configured. The lag term, the share of a tap's
 charge that arrives one period late, fell from 0.031 to 0.021.
 
 ## Crossover skew in the model
