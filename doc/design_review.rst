@@ -297,9 +297,10 @@ stand with it.
      - medium
      - None to the mends. dac_dynamic_error measures the whole, and the loop's spectrum after
        the mends decides.
-     - The dynerr bench and row dac_dynamic_error (pending); the spectrum table after the mends
-       in ``doc/loop-spectrum.md``; row sndr on the model with the dac deck's
-       ``crossover_skew_ps`` at its corner.
+     - The dynerr bench and row dac_dynamic_error (pending; -72.4 dBc at ff_hot in the full
+       run, -70.4 and -71.0 dBc at tt and ss_cold in runs alone, ``doc/notes/dynamic-error.md``);
+       the spectrum table after the mends in ``doc/loop-spectrum.md``; row sndr on the model with
+       the dac deck's ``crossover_skew_ps`` at its corner (56.8, 57.2 and 56.1 dB).
    * - 34
      - Under a switch with VDD on its gate the source sits near 0.43 V at ss_cold, so a cascode
        stacked under the switches leaves the units' drains near 0.33 V, where they lose 0.8 to
