@@ -73,3 +73,7 @@ dB, so a 1024-sample record cannot separate a gap of that size from the record's
 extracted core's slow settling (1046 ps at tt) and its kicks into vndac are the likely cause of the
 excess at the band edge. dac_settling and dac_dynamic_error measure them, and no run here separates
 them.
+
+The 375 kHz record at reltol 1e-4 on the mended extracted core was started with these runs and had
+not finished after 3 hours of CPU, so the simulator's floor for this core is not yet recorded
+(signoff/pending, spectrum_after).
