@@ -74,6 +74,9 @@ extracted core's slow settling (1046 ps at tt) and its kicks into vndac are the 
 excess at the band edge. dac_settling and dac_dynamic_error measure them, and no run here separates
 them.
 
-The 375 kHz record at reltol 1e-4 on the mended extracted core was started with these runs and had
-not finished after 3 hours of CPU, so the simulator's floor for this core is not yet recorded
-(signoff/pending, spectrum_after).
+The same 375 kHz record on the mended extracted core at reltol 1e-4 (`make spectrum`, 4.2 hours of
+wall time beside the runs above and a clean-clone run) gave 59.5 dB with H2 at -74.2 dBc and H3 at
+-80.8 dBc, against 63.0 dB, -71.2 dBc and -82.4 dBc at reltol 1e-3. The simulator's tolerance
+alone moves this record by 3.4 dB, so on this core the reltol 1e-3 figures carry a numerical
+scatter of that size. At reltol 1e-4 the record lies 0.5 dB under the model without skew and
+1.6 dB above the model with it.
