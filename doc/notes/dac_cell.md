@@ -225,12 +225,12 @@ beside gp2, so tap 1's pair saw different neighbours. With sp and sn below the b
 channel tracks shared by taps 1 and 3 and by 2 and 4, gp1 still sees 3.4 fF to sn (it is the pair
 nearest to the sp, sn lines), which the falling gate edge turns into pin current.
 
-The cell was not kept, and the core keeps one switch pair a tap with the tail across the array. The fix is shorter and less coupled gate lines: the
-pairs spread wider in the rows (0.7 um apart now) or shielded, a VSS line between the sp, sn pair
-and the gate band, and the drive grown for 45 to 70 fF of effective load before settle_ps can be
-judged. ff_hot and the crossover on the drive's own tuned sizes were not run on this cell. Its 30
-mismatch samples at tt (`signoff sim signoff/firdac.toml dac --corner tt --samples 30 -j 2`,
-extracted) gave a unit sigma of 0.77 %, under the 1 % row.
+The cell was not kept, and the core keeps one switch pair a tap with the tail across the array. The
+fix is shorter and less coupled gate lines: the pairs spread wider in the rows (0.7 um apart now) or
+shielded, a VSS line between the sp, sn pair and the gate band, and the drive grown for 45 to 70 fF
+of effective load before settle_ps can be judged. ff_hot and the crossover on the drive's own tuned
+sizes were not run on this cell. Its 30 mismatch samples at tt (`signoff sim signoff/firdac.toml dac
+--corner tt --samples 30 -j 2`, extracted) gave a unit sigma of 0.77 %, under the 1 % row.
 
 The mirror's and the compensation cell's benches at tt on the schematic
 (`signoff sim signoff/essfir.toml dacref --corner tt` and `signoff sim signoff/essfir.toml cdac

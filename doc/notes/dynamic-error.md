@@ -85,11 +85,11 @@ mirror), the clean-clone run of `make test` gave:
 Run alone afterwards (`signoff sim signoff/firdac.toml dynerr --corner tt`, extracted core, 19
 minutes of wall time), tt gave -70.4 dBc with full_scale_ua 50.6, delay_ps 189, tap1 0.976 and lag1
 0.024. A copy of the ss_cold deck from that run with the step ceiling at 100 ps (run alone with
-ngspice, 23 minutes of wall time, the bench's own post-processing) gave -71.0 dBc with
-full_scale_ua 45.8, delay_ps 260, tap1 0.967 and lag1 0.034. The residual fell by 14.6, 17.7 and
-24.4 dB at ff_hot, tt and ss_cold, and each figure meets the row, but only ff_hot's comes from the
-bench as configured. The lag term, the share of a tap's
-charge that arrives one period late, fell from 0.031 to 0.021.
+ngspice, 23 minutes of wall time, the bench's own post-processing) gave -71.0 dBc with full_scale_ua
+45.8, delay_ps 260, tap1 0.967 and lag1 0.034. The residual fell by 14.6, 17.7 and 24.4 dB at
+ff_hot, tt and ss_cold, and each figure meets the row, but only ff_hot's comes from the bench as
+configured. At ff_hot the lag term, the share of a tap's charge that arrives one period late, fell
+from 0.031 to 0.021.
 
 ## Crossover skew in the model
 
@@ -128,10 +128,11 @@ which halved the run at a numerical floor far below the row (see Method). With t
 finished at tt after 30 minutes, so the bench needs its own time-out.
 
 **The one-stage drive in the deck.** The tap register of the mended core, a master latch and two
-clocked stages a tap, makes the run slower. In the clean-clone run the ff_hot run took 45 minutes beside essfir's
-benches, the tt run passed the 45-minute time-out, and the ss_cold run stopped 89 ns in, where
-ngspice reported a time step too small at pd. pd is held low through 50 Ohm, and every register's
-pd device and the mirror's clamps hang on it. The same deck reached 300 ns with the step ceiling at
-100 ps or with reltol at 1e-4, which points to the solver at the 400 ps ceiling rather than to the
-circuit. The next run of the bench sets the ceiling and the time-out together for this core.
+clocked stages a tap, makes the run slower. In the clean-clone run the ff_hot run took 45 minutes
+beside essfir's benches, the tt run passed the 45-minute time-out, and the ss_cold run stopped 89 ns
+in, where ngspice reported a time step too small at pd. pd is held low through 50 Ohm, and every
+register's pd device and the mirror's clamps hang on it. The same deck reached 300 ns with the step
+ceiling at 100 ps or with reltol at 1e-4, which points to the solver at the 400 ps ceiling rather
+than to the circuit. The next run of the bench sets the ceiling and the time-out together for this
+core.
 

@@ -149,10 +149,11 @@ needs about 0.4 V of drain, so the mirror's units and the returns must be set fo
 
 ### Larger bottom finger
 
-The unit was tried with a 1.4u/7u bottom finger (9.8 um2, gm/I 7.1 /V at tt against
-7.8 /V) under three top fingers, with the mirror's units following it. The compensation cells' sinks followed too, with the top kept at
-0.6 of the unit's width per finger. A DC Monte Carlo of 300 single stacks at tt (schematic, drain at
-0.5 V) gives 0.85 % unit sigma, against 1.52 % for the 1u/4u unit in the same test.
+The unit was tried with a 1.4u/7u bottom finger (9.8 um2, gm/I 7.1 /V at tt against 7.8 /V) under
+three top fingers, with the mirror's units following it. The compensation cells' sinks followed too,
+with the top kept at 0.6 of the unit's width per finger. A DC Monte Carlo of 300 single stacks at tt
+(schematic, drain at 0.5 V) gives 0.85 % unit sigma, against 1.52 % for the 1u/4u unit in the same
+test.
 
 A smaller top finger costs full scale at ss_cold. There the tap's switch source sits near 0.43 V,
 below the mirror's diodes at about 0.51 V, so the sinks' output conductance shows directly in the
