@@ -12,8 +12,9 @@ fir dac dynamic error: drawn core and reference mirror driven by a recorded bits
 * point at ss_cold needs a path to ground on every node
 .option rshunt=1e12
 
-* reltol 1e-3 and a 400 ps step limit halve the run against 1e-4 and 50 ps, and leave the in-band
-* charge error 84 dB under the tone, far below the row
+* reltol 1e-3 left the in-band charge error 84 dB under the tone against 1e-4 (with a 400 ps step
+* limit, on an earlier core). With the one-stage gate drive a 400 ps limit stopped the ss_cold run
+* 89 ns in with a time step too small at pd, so the limit is 100 ps.
 .option reltol=1e-3
 
 vdd vdd 0 {vdd}
@@ -61,7 +62,7 @@ vsn vcm snc 0
 
 .control
 save v(ck) v(q1) i(vsp) i(vsn)
-tran 400p $&tstop 0 400p
+tran 100p $&tstop 0 100p
 let ck = v(ck)
 let q1 = v(q1)
 let isp = i(vsp)

@@ -371,9 +371,9 @@ def main(path):
     tap_tracks = {}
     for k in range(1, 5):
         tap_tracks.update({f"{name}{k}": i for name, i in depth.items()})
-        tap_tracks.update({f"gp{k}x": 6, f"gn{k}x": 6, f"tail{k}": 9 + k})
-    tap_tracks.update({"sp": 15, "sn": 14})
-    tap_y0 = a_top + 1.2 + 15 * TRACK_PITCH + 1.4
+        tap_tracks.update({f"gp{k}x": 6, f"gn{k}x": 6, f"tail{k}": 10 + k})
+    tap_tracks.update({"sp": 16, "sn": 15})
+    tap_y0 = a_top + 1.2 + 16 * TRACK_PITCH + 1.4
     tap_rail = tap_y0 + 4.6
     tap_terminals = {}
     axes = []
@@ -382,16 +382,22 @@ def main(path):
     rails(tap_rail, x_vss - 1.0, width, x_vss, x_vdd)
 
     # each gate joins its cross devices on the other side through a jumper below the stage, gp's
-    # on the first spare track and gn's on the second, with equal lengths of M3
+    # on track 8 and gn's on track 9, with equal lengths of M3. VSS shields on tracks 7 and 10 give
+    # each jumper the same neighbours (the other jumper and a shield) and keep the tails, which
+    # run below, off the gates: a tail nearer one gate takes that gate's swing as charge in one
+    # direction only.
     tap_extend = {}
+    for track in (7, 10):
+        hwire("Metal2", x_vss, x_vdd, track_y(tap_y0, {"shield": track}, "shield"))
+        via("Metal2", "Metal3", x_vss, track_y(tap_y0, {"shield": track}, "shield"))
     for k, axis in enumerate(axes, 1):
         x_a = max(x for x, _ in tap_terminals[f"gp{k}"]) + 0.25
         x_b = min(x for x, _ in tap_terminals[f"gp{k}x"]) + 0.3
-        y = {i: track_y(tap_y0, {"i": i}, "i") for i in (5, 6, 7, 8)}
-        for gate, a, b, level in ((f"gp{k}", x_a, x_b, 7), (f"gn{k}", 2 * axis - x_a, 2 * axis - x_b, 8)):
+        y = {i: track_y(tap_y0, {"i": i}, "i") for i in (5, 6, 8, 9)}
+        for gate, a, b, level in ((f"gp{k}", x_a, x_b, 8), (f"gn{k}", 2 * axis - x_a, 2 * axis - x_b, 9)):
             tap_extend[gate] = [a]
-            vwire("Metal3", a, y[8] - 0.1, y[5] + 0.1, 0.1)
-            vwire("Metal3", b, y[8] - 0.1, y[6] + 0.1, 0.1)
+            vwire("Metal3", a, y[9] - 0.1, y[5] + 0.1, 0.1)
+            vwire("Metal3", b, y[9] - 0.1, y[6] + 0.1, 0.1)
             hwire("Metal2", min(a, b) - 0.145, max(a, b) + 0.145, y[level])
             for x, i in ((a, 5), (a, level), (b, level), (b, 6)):
                 via("Metal2", "Metal3", x, y[i])

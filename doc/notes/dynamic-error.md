@@ -91,6 +91,20 @@ ff_hot, tt and ss_cold, and each figure meets the row, but only ff_hot's comes f
 configured. At ff_hot the lag term, the share of a tap's charge that arrives one period late, fell
 from 0.031 to 0.021.
 
+The deck now limits the step to 100 ps, and the bench's time-out is 75 minutes. With the gate
+jumpers shielded from the tails (doc/notes/firdac-crossover.md, attempt 6), `signoff sim
+signoff/firdac.toml dynerr --corner tt,ss_cold,ff_hot -j 3` on the extracted core, three runs side
+by side in 22 minutes of wall time, gave:
+
+| Corner | residual_dbc | full_scale_ua | delay_ps | tap1 | lag1 |
+|---|---|---|---|---|---|
+| tt | -77.4 | 50.6 | 184 | 0.977 | 0.024 |
+| ss_cold | -70.2 | 45.8 | 251 | 0.967 | 0.033 |
+| ff_hot | -86.2 | 56.2 | 162 | 0.979 | 0.021 |
+
+The row is met at every corner, with the unfiltered mirror. ss_cold keeps 2.2 dB of margin, and
+its lag term (3.3 % of a tap's charge arriving a period late) is the largest.
+
 ## Crossover skew in the model
 
 The model (model/essfir_model.sv) takes the dac bench's crossover_skew_ps as +skew_ps. In each

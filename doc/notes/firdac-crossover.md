@@ -132,6 +132,42 @@ switch drains to the pins with equal wiring and equal coupling to the gate lines
 settling made faster, which the filtered reference line (no vndac kick) and a smaller tail
 capacitance both help.
 
+## Attempt 6: shields between the gate jumpers and the tails
+
+The extracted netlist of attempt 5 showed why the charge differed with the side: each gate's
+jumper to its cross device ran in the tap row's channel above the tails, gp's two tracks from
+tail 1 and gn's one track, so gn1 coupled 0.61 fF into tail 1 and gp1 0.34 fF, and tap 2's gates
+0.48 and 0.16 fF. A rising gate pushes its coupling times the supply into the tail, which then takes
+that much less from the pin, and the falling one pulls the same back. 0.27 fF at 1.2 V is 0.32 fC,
+26 ps at the tap's 12.5 uA, of the size of the 30 ps charge skew.
+
+The jumpers moved to tracks 8 (gp) and 9 (gn), with a VSS shield on track 7 and another on track
+10 across the tap row, so that each jumper has the other jumper on one side and a shield on the
+other, and the tails moved one track down. Each gate's coupling to its tail is now 0.087 fF on
+both sides, and gp1 and gn1 carry 11.9 fF each. DRC and LVS pass. From `signoff sim
+signoff/firdac.toml dac --corner CORNER --samples 0` (extracted core):
+
+| Corner | crossover_skew_ps | gp_rise_ps | gn_rise_ps | charge_skew_ps | clkq_ps | settle_ps |
+|---|---|---|---|---|---|---|
+| tt | -1.5 | 89.9 | 89.9 | -5.2 | 144.9 | 1075 |
+| ss_cold | -3.4 | 140.1 | 140.1 | -9.8 | 224.7 | 1309 |
+| ff_hot | -1.2 | 59.6 | 59.7 | -2.6 | 100.3 | 626 |
+
+The crossover difference fell to a third and meets the row at tt and ff_hot; at ss_cold it misses
+by 0.4 ps. The shields add about 1.5 fF to each gate, so the gates rise 3 to 6 ps later and
+settling is 1 to 4 % slower.
+
+Two runs look for the rest at ss_cold. The schematic core gives a crossover difference of 0.9 ps
+and a charge skew of -3.0 ps (deficits 131 and 134 ps), so the extracted core's remainder comes
+with its wiring. A copy of the bench with 200 pF on vndac in place of 25 fF, which keeps the sinks'
+gate still, gave the same -3.4 ps and -9.7 ps and settled in 1213 ps against 1309 ps, so the vndac
+kicks are neither the crossover's cause nor most of the settling. Among the mirrored nets of tap 1
+the extracted couplings now agree within 0.03 fF; the tail itself carries about 31 fF of wiring
+(16.5 fF to VSS, 4.6 fF to tail 2, 4.6 fF to vndac, 3 fF to the pins), and the deficit after a
+turn grows from 131 ps on the schematic to 278 to 287 ps extracted. The skew grows with the
+deficit, so the next change is a shorter tail: each tap's tail dropped into the array under its
+own switches, and the tails off neighbouring tracks.
+
 ## Sink unit
 
 The unit's drain headroom limits how far its gm/I can fall. Single stacks at 2.5 uA against their
