@@ -235,9 +235,9 @@ plan for the second release. The rows below are those of the drawn DAC and its r
        crossover skew measured and applied in the model, a dynamic-error bench on a recorded
        bitstream, and the loop's spectrum on transistors beside the model.
      - dac bench figures ``crossover_ps``, ``crossover_skew_ps``, ``gp_rise_ps``,
-       ``gn_rise_ps`` and ``charge_skew_ps``; row dac_crossover (missed, 5.5 to 9.3 ps on the
-       one-stage drive, pending, 31.5 to 43.5 ps before); the dynerr bench and row
-       dac_dynamic_error; the model's ``+skew_ps``, which the model bench takes from the dac
+       ``gn_rise_ps`` and ``charge_skew_ps``; row dac_crossover (1.2 to 3.4 ps with the
+       one-stage drive and shielded gate jumpers, missed at ss_cold only, pending; 31.5 to
+       43.5 ps before); the dynerr bench and row dac_dynamic_error (met); the model's ``+skew_ps``, which the model bench takes from the dac
        deck at its corner, and ``test_model_crossover_skew_gives_an_even_harmonic``;
        ``make spectrum`` (``doc/loop-spectrum.md``, before and after the drive's mend).
 
@@ -276,9 +276,10 @@ stand with it.
      - high
      - Both switch gates launched by one clocked stage through matched pull-ups, drawn as mirror
        images with one clock entry, and the q stage sized for the added load.
-     - dac bench figures ``gp_rise_ps`` and ``gn_rise_ps`` (within 0.4 to 0.8 ps of each other
-       at tt, ss_cold and ff_hot, extracted); row dac_clock_to_q, met (145, 225 and 100 ps);
-       row dac_crossover, missed (pending, ``doc/notes/firdac-crossover.md``, attempt 5).
+     - dac bench figures ``gp_rise_ps`` and ``gn_rise_ps`` (within 0.1 ps of each other at
+       tt, ss_cold and ff_hot, extracted, with the gate jumpers shielded); row dac_clock_to_q,
+       met (145, 225 and 100 ps); row dac_crossover, met at tt and ff_hot (1.5 and 1.2 ps) and
+       missed at ss_cold (3.4 ps; pending, ``doc/notes/firdac-crossover.md``, attempt 6).
    * - 30
      - A single tap settles to 1 % in 305 ps on the reworked schematic and 1001 ps extracted at
        tt, because the tail net that joins a tap's five units to its switch pair carries the
@@ -286,10 +287,12 @@ stand with it.
      - high
      - A local tail node, by a switch pair at each unit or one cascode a tap in place of the
        units' top fingers.
-     - Row dac_settling, missed (pending, 1046, 1260 and 619 ps). Both local-tail cells were
+     - Row dac_settling, missed (pending, 1075, 1309 and 626 ps). Both local-tail cells were
        drawn, passed DRC and LVS and settled more slowly extracted, the cascode on its own
        drain capacitance and the unit switch pairs on the coupling within the gate pairs, so
-       neither was kept (``doc/notes/dac_cell.md``).
+       neither was kept (``doc/notes/dac_cell.md``). A copy of the dac bench with vndac held
+       still settled in 1213 ps at ss_cold, so the tail's wiring sets most of it
+       (``doc/notes/firdac-crossover.md``, attempt 6).
    * - 31
      - The model with the crossover difference applied per transition needs about 80 ps for the
        -53 dBc second harmonic seen on transistors, not 10 to 20 ps, so the difference explains
@@ -297,10 +300,10 @@ stand with it.
      - medium
      - None to the mends. dac_dynamic_error measures the whole, and the loop's spectrum after
        the mends decides.
-     - The dynerr bench and row dac_dynamic_error (pending; -72.4 dBc at ff_hot in the full
-       run, -70.4 and -71.0 dBc at tt and ss_cold in runs alone, ``doc/notes/dynamic-error.md``);
-       the spectrum table after the mends in ``doc/loop-spectrum.md``; row sndr on the model with
-       the dac deck's ``crossover_skew_ps`` at its corner (56.8, 57.2 and 56.1 dB).
+     - The dynerr bench and row dac_dynamic_error (met: -77.4, -70.2 and -86.2 dBc,
+       ``doc/notes/dynamic-error.md``); the spectrum table after the mend of the switch drive
+       in ``doc/loop-spectrum.md``; row sndr on the model with the dac deck's
+       ``crossover_skew_ps`` at its corner (56.6, 56.7 and 57.3 dB).
    * - 34
      - Under a switch with VDD on its gate the source sits near 0.43 V at ss_cold, so a cascode
        stacked under the switches leaves the units' drains near 0.33 V, where they lose 0.8 to
@@ -319,5 +322,6 @@ stand with it.
        mirrored layout, and the dac bench times the rising edges at the switches.
      - dac bench figures ``gp_rise_ps``, ``gn_rise_ps``, ``gate_skew_ps`` and
        ``charge_skew_ps`` (``test_dac_bench.py`` on ideal waveforms). With the gates matched,
-       the charge deficit towards sn stays 26 to 34 ps larger, so what is left of the
-       crossover difference follows the settling after the switches.
+       the charge deficit towards sn stayed 26 to 34 ps larger; the extracted netlist traced it
+       to the gn jumper running one track nearer the tails than gp's, and VSS shields about
+       the jumpers brought it to 2.6 to 9.8 ps (``doc/notes/firdac-crossover.md``, attempt 6).

@@ -29,7 +29,7 @@ iref -> DAC reference mirror (opened in power-down)
 ## Results
 
 All figures below come from one clean-clone run of `make test` (`signoff run` of
-`signoff/essfir.toml` and `signoff/firdac.toml`, 70 minutes on 8 cores, with the dynamic-error bench), at the corners of
+`signoff/essfir.toml` and `signoff/firdac.toml`, 73 minutes on 8 cores, with the dynamic-error bench), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
@@ -40,13 +40,13 @@ block decks it runs at the same corner, the drawn core extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| power | <= 3.2 mW at tt | 2.14 mW | | | core extracted | met |
+| power | <= 3.2 mW at tt | 2.15 mW | | | core extracted | met |
 | pd_current | <= 1 uA at tt | 0.133 uA | | | core extracted | met |
-| wake | <= 1000 ns | 531 ns | 499 ns | 523 ns | core extracted | met |
-| dc_typical | <= 0.02 at tt | 0 | | | core extracted | met |
-| dc_corners | <= 0.03 | 0 | 0 | 0 | core extracted | met |
-| swing_int1 | >= 150 mV | 432 mV | 358 mV | 503 mV | core extracted | met |
-| swing_int2 | >= 150 mV | 461 mV | 394 mV | 524 mV | core extracted | met |
+| wake | <= 1000 ns | 539 ns | 499 ns | 523 ns | core extracted | met |
+| dc_typical | <= 0.02 at tt | 0.016 | | | core extracted | met |
+| dc_corners | <= 0.03 | 0.016 | 0 | 0 | core extracted | met |
+| swing_int1 | >= 150 mV | 432 mV | 369 mV | 494 mV | core extracted | met |
+| swing_int2 | >= 150 mV | 466 mV | 403 mV | 521 mV | core extracted | met |
 | pm_int1 | >= 55 deg | 73.5 | 77.3 | 69.4 | core extracted | met |
 | pm_int2 | >= 55 deg | 78.1 | 77.4 | 76.3 | schematic | met |
 | pm_cm_int1 | >= 55 deg | 90.2 | 93.3 | 83.0 | core extracted | met |
@@ -54,11 +54,11 @@ block decks it runs at the same corner, the drawn core extracted.
 | bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | schematic | met |
 | comp_offset | sigma <= 8 mV at ss_cold | | 4.15 mV | | core extracted | met |
 | dac_full_scale (firdac) | <= 2 % | 0.20 % | 1.71 % | 0.96 % | extracted | met |
-| sndr | >= 55 dB on the model | 56.8 dB | 57.2 dB | 56.1 dB | model, with tap 1's crossover skew | met |
-| sndr_stretch | >= 62 dB, stretch | 56.8 dB | 57.2 dB | 56.1 dB | model | printed, not reached |
-| x1pp_transistors | stretch | 451 mV | | | core extracted | printed |
-| x1pp_model | stretch | 444 mV | 417 mV | 455 mV | model | printed |
-| model_agreement_pct | <= 15 % at tt | 1.5 % | | | model, core extracted | met |
+| sndr | >= 55 dB on the model | 56.6 dB | 56.7 dB | 57.3 dB | model, with tap 1's crossover skew | met |
+| sndr_stretch | >= 62 dB, stretch | 56.6 dB | 56.7 dB | 57.3 dB | model | printed, not reached |
+| x1pp_transistors | stretch | 425 mV | | | core extracted | printed |
+| x1pp_model | stretch | 444 mV | 417 mV | 446 mV | model | printed |
+| model_agreement_pct | <= 15 % at tt | 4.6 % | | | model, core extracted | met |
 | seq_bench | 0 failures | 0 | | | RTL and gate netlist | met |
 | seq_setup_slack | >= 0 ns | 3.07 ns | | | routed, slow and fast | met |
 | seq_hold_slack | >= 0 ns | 0.124 ns | | | routed, slow and fast | met |
@@ -79,11 +79,11 @@ The project's own rows hold the blocks to their budgets.
 | comp_delay at 1 mV | <= 1500 ps | 471 | 894 | 376 | core extracted | met |
 | dac_common_mode (firdac) | <= 5 % | 0.13 | 0.24 | 0.58 | extracted | met |
 | dac_clock_to_q (firdac) | <= 250 ps | 145 | 225 | 100 | extracted | met |
-| dac_settling (firdac) | <= 500 ps | 1046 | 1260 | 619 | extracted | missed |
-| dac_crossover (firdac) | <= 3 ps | 5.5 | 9.3 | 5.6 | extracted | missed |
-| dac_dynamic_error (firdac) | <= -68 dBc | no value (time-out) | no value (step too small) | -72.4 | extracted | not measured at tt and ss_cold |
-| dac_tap_mismatch (firdac) | unit sigma <= 1 % at tt | 1.56 % | | | extracted | missed |
-| dac_reference_settling | <= 375 ns | 256 | 214 | 276 | core extracted | met |
+| dac_settling (firdac) | <= 500 ps | 1075 | 1309 | 626 | extracted | missed |
+| dac_crossover (firdac) | <= 3 ps | 1.5 | 3.4 | 1.2 | extracted | missed at ss_cold |
+| dac_dynamic_error (firdac) | <= -68 dBc | -77.4 | -70.2 | -86.2 | extracted | met |
+| dac_tap_mismatch (firdac) | unit sigma <= 1 % at tt | 1.62 % | | | extracted | missed |
+| dac_reference_settling | <= 375 ns | 256 | 214 | 277 | core extracted | met |
 | cdac_weights | <= 3 % | 1.70 | 1.63 | 2.16 | core extracted | met |
 | cdac_common_mode | <= 5 % | 0.64 | 0.12 | 1.20 | core extracted | met |
 | bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | schematic | met |
@@ -91,8 +91,8 @@ The project's own rows hold the blocks to their budgets.
 | power_up_pd_low_mismatch | >= 350 ns, 8 samples at tt | 351.6 to 351.6 | | | core extracted | met |
 
 The loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and its transient
-took 1110, 973 and 1114 s of CPU. The model bench took 586, 624 and 392 s of wall time at tt,
-ss_cold and ff_hot beside the other benches of the run, all but 11 to 21 s of it in its block
+took 1077, 954 and 1093 s of CPU. The model bench took 632, 670 and 613 s of wall time at tt,
+ss_cold and ff_hot beside the other benches of the run, all but 21 to 25 s of it in its block
 decks. The OTA and comparator benches take their bias from the bias
 block, whose current falls to about 6 uA at ss_cold, which is why both OTA bandwidths miss their
 budgets there. The drawn core passed the kit's DRC with no error and matched its schematic at
@@ -108,15 +108,13 @@ weights, clock jitter against an NRZ DAC) are in `doc/model-sweeps.md`, and the 
 `doc/datasheet.rst`.
 
 The model bench applies tap 1's crossover skew from the dac deck of its corner per transition
-(-5.5, -9.3 and -5.6 ps at tt, ss_cold and ff_hot), so the sndr row carries the measured
-crossover, but not the tails' slow settling or their kicks into vndac. The dynamic-error bench gave
--72.4 dBc at ff_hot. At tt it had not finished within its 45-minute time-out beside the other
-configuration's benches (run alone afterwards it gave -70.4 dBc in 19 minutes), and at ss_cold ngspice stopped 89 ns into the run with a time step too
-small at pd, where a copy of the deck with a 100 ps step ceiling gave -71.0 dBc
+(-1.5, -3.4 and -1.2 ps at tt, ss_cold and ff_hot), so the sndr row carries the measured
+crossover, but not the tails' slow settling. The dynamic-error bench, which drives the extracted
+core and its mirror with a recorded bitstream of the model, gave -77.4, -70.2 and -86.2 dBc
 (`doc/notes/dynamic-error.md`). The whole macro on transistors converting a sine at tt
 now lies between 3 dB above and 8.4 dB under the model with the same figures, its second harmonic
-at -65 to -78 dBc against -52 to -55 dBc before the switch drive was mended
-(`doc/loop-spectrum.md`, `make spectrum`).
+at -65 to -78 dBc against -52 to -55 dBc before the switch drive was mended, on the core before
+its gate jumpers were shielded (`doc/loop-spectrum.md`, `make spectrum`).
 
 Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 The crossings of the specification's ranges are in `doc/notes/crossings.md`.

@@ -48,8 +48,9 @@ bench's skew at tt (`signoff sim signoff/firdac.toml dac --corner tt` on the sam
 
 ## After the mend of the switch drive
 
-Run on the netlists in this tree: both switch gates of a tap launched by one clocked stage and
-drawn as mirror images, the q stage on its own clocked outputs, the same 1u/4u sink units and the
+Run on the netlists of the core before its gate jumpers were shielded from the tails (attempt 5
+in doc/notes/firdac-crossover.md; attempt 6 was not run through `make spectrum`): both switch gates
+of a tap launched by one clocked stage and drawn as mirror images, the q stage on its own clocked outputs, the same 1u/4u sink units and the
 unfiltered DAC reference, trim code 011, reltol 1e-3. The tones, records and measurement are those
 above. The dac deck of the same run gave a crossover skew of -5.5 ps on the extracted core and
 -0.7 ps on the schematic core, and the last model column applies it per transition. The wall times

@@ -84,7 +84,10 @@ about their clock entry, gives (same command, extracted core):
 The two gates now rise within 0.4 to 0.8 ps of each other, yet the crossover instants still differ
 by 5.5 to 9.3 ps, with the charge deficit towards sn 26 to 34 ps larger. What remains lies after
 the gates, in the settling of the tail and the pins, which turns more slowly towards sn. Tap 1
-comes out 0.7 % light at ss_cold, and not at the other corners.
+comes out 0.7 % light at ss_cold, and not at the other corners. The extracted netlist later traced
+most of that difference to gn's jumper running one track nearer the tails than gp's; with VSS
+shields about the jumpers the crossover instants differ by 1.5, 3.4 and 1.2 ps
+(doc/notes/firdac-crossover.md, attempt 6).
 
 ## Reference and summing-node errors of the bench
 

@@ -102,7 +102,8 @@ by side in 22 minutes of wall time, gave:
 | ss_cold | -70.2 | 45.8 | 251 | 0.967 | 0.033 |
 | ff_hot | -86.2 | 56.2 | 162 | 0.979 | 0.021 |
 
-The row is met at every corner, with the unfiltered mirror. ss_cold keeps 2.2 dB of margin, and
+The clean-clone run of `make test` gave the same figures, with the three runs beside essfir's
+benches. The row is met at every corner, with the unfiltered mirror. ss_cold keeps 2.2 dB of margin, and
 its lag term (3.3 % of a tap's charge arriving a period late) is the largest.
 
 ## Crossover skew in the model
