@@ -388,8 +388,9 @@ def main(path):
     # direction only.
     tap_extend = {}
     for track in (7, 10):
-        hwire("Metal2", x_vss, x_vdd, track_y(tap_y0, {"shield": track}, "shield"))
-        via("Metal2", "Metal3", x_vss, track_y(tap_y0, {"shield": track}, "shield"))
+        y_shield = track_y(tap_y0, {"shield": track}, "shield")
+        hwire("Metal2", x_vss, x_vdd, y_shield)
+        via("Metal2", "Metal3", x_vss, y_shield)
     for k, axis in enumerate(axes, 1):
         x_a = max(x for x, _ in tap_terminals[f"gp{k}"]) + 0.25
         x_b = min(x for x, _ in tap_terminals[f"gp{k}x"]) + 0.3
