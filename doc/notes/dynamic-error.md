@@ -148,6 +148,7 @@ beside essfir's benches, the tt run passed the 45-minute time-out, and the ss_co
 in, where ngspice reported a time step too small at pd. pd is held low through 50 Ohm, and every
 register's pd device and the mirror's clamps hang on it. The same deck reached 300 ns with the step
 ceiling at 100 ps or with reltol at 1e-4, which points to the solver at the 400 ps ceiling rather
-than to the circuit. The next run of the bench sets the ceiling and the time-out together for this
-core.
+than to the circuit. A copy with pd tied straight to its source, at the 400 ps ceiling, stopped at
+74 ns with the same error at the clock buffer's pdb. The fix is the 100 ps ceiling, with the
+bench's time-out raised to 75 minutes (Results, the shielded gate jumpers).
 
