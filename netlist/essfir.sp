@@ -3,7 +3,7 @@
 * clock and power-up
 xclk clk pd ck VDD VSS clkbuf
 xpor por VDD VSS poweron
-xseq ck pd por bias_en rst_int ready VDD VSS sequencer
+xseq ck pd por bias_en rst_int ready bypass VDD VSS sequencer
 xbias bias_en vbn vbp vcm VDD VSS bias
 
 * loop filter

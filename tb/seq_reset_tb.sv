@@ -27,6 +27,7 @@ module reset_case #(parameter ByPor = 0) ();
   localparam real Period = 7.8125;
   localparam integer BiasEdge = 3;
   localparam integer ReleaseEdge = 48;
+  localparam integer BypassEdge = 256;
 
   reg clk_in;
   reg pd;
@@ -35,6 +36,7 @@ module reset_case #(parameter ByPor = 0) ();
   wire bias_en;
   wire rst_int;
   wire ready;
+  wire bypass;
 
   integer failures;
   reg finished;
@@ -51,7 +53,8 @@ module reset_case #(parameter ByPor = 0) ();
     .por(por),
     .bias_en(bias_en),
     .rst_int(rst_int),
-    .ready(ready)
+    .ready(ready),
+    .bypass(bypass)
   );
 
   initial begin
@@ -67,16 +70,16 @@ module reset_case #(parameter ByPor = 0) ();
   endtask
 
   // any unknown output once the clear has been applied
-  always @(bias_en or rst_int or ready or armed)
-    if (armed && ^{bias_en, rst_int, ready} === 1'bx && !unknown_seen) begin
+  always @(bias_en or rst_int or ready or bypass or armed)
+    if (armed && ^{bias_en, rst_int, ready, bypass} === 1'bx && !unknown_seen) begin
       unknown_seen = 1'b1;
-      $display("FAIL gates, %0s: unknown output %b%b%b at %0.3f ns during %0s",
-               ByPor ? "por" : "pd", bias_en, rst_int, ready, $realtime, phase);
+      $display("FAIL gates, %0s: unknown output %b%b%b%b at %0.3f ns during %0s",
+               ByPor ? "por" : "pd", bias_en, rst_int, ready, bypass, $realtime, phase);
       failures = failures + 1;
     end
 
   task expect_reset(input string reason);
-    if (bias_en !== 1'b0 || rst_int !== 1'b1 || ready !== 1'b0)
+    if (bias_en !== 1'b0 || rst_int !== 1'b1 || ready !== 1'b0 || bypass !== 1'b1)
       fail(reason);
   endtask
 
@@ -91,11 +94,13 @@ module reset_case #(parameter ByPor = 0) ();
     integer bias_at;
     integer ready_at;
     integer release_at;
+    integer open_at;
     reg moved_back;
     begin
       bias_at = 0;
       ready_at = 0;
       release_at = 0;
+      open_at = 0;
       moved_back = 1'b0;
       @(negedge clk_in);
       #(Period / 8);
@@ -108,8 +113,9 @@ module reset_case #(parameter ByPor = 0) ();
         if (bias_en === 1'b1 && bias_at == 0) bias_at = n;
         if (ready === 1'b1 && ready_at == 0) ready_at = n;
         if (rst_int === 1'b0 && release_at == 0) release_at = n;
+        if (bypass !== 1'b1 && open_at == 0) open_at = n;
         if ((bias_at != 0 && bias_en !== 1'b1) || (ready_at != 0 && ready !== 1'b1)
-            || (release_at != 0 && rst_int !== 1'b0))
+            || (release_at != 0 && rst_int !== 1'b0) || (open_at != 0 && bypass !== 1'b0))
           moved_back = 1'b1;
       end
       if (bias_at != BiasEdge)
@@ -123,6 +129,10 @@ module reset_case #(parameter ByPor = 0) ();
       if (edges < ReleaseEdge && (ready_at != 0 || release_at != 0))
         fail($sformatf("%0s: released on edge %0d of %0d", phase,
                        ready_at ? ready_at : release_at, edges));
+      if (edges >= BypassEdge && open_at != BypassEdge)
+        fail($sformatf("%0s: bypass fell on edge %0d, expected %0d", phase, open_at, BypassEdge));
+      if (edges < BypassEdge && open_at != 0)
+        fail($sformatf("%0s: bypass fell on edge %0d of %0d", phase, open_at, edges));
       if (moved_back)
         fail($sformatf("%0s: an output fell back during the count", phase));
     end
@@ -140,7 +150,7 @@ module reset_case #(parameter ByPor = 0) ();
     por = ByPor ? 1'bx : 1'b0;
     repeat (4) @(posedge clk_in);
     #1;
-    if (^{bias_en, rst_int, ready} !== 1'bx)
+    if (^{bias_en, rst_int, ready, bypass} !== 1'bx)
       fail("outputs known before the clear, so the start is not unknown");
 
     // clear applied
@@ -153,7 +163,7 @@ module reset_case #(parameter ByPor = 0) ();
     expect_reset("outputs left reset while the clear is held");
 
     phase = "first release";
-    follow(60);
+    follow(280);
 
     // cleared again with ready high and in the middle of the count, in the high half of clk
     phase = "clear with ready high";
@@ -169,7 +179,7 @@ module reset_case #(parameter ByPor = 0) ();
     expect_reset("outputs not at reset at once after a clear at edge 20");
     repeat (3) @(posedge clk_in);
     phase = "release after a clear at edge 20";
-    follow(60);
+    follow(280);
 
     armed = 1'b0;
     finished = 1'b1;

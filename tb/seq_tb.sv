@@ -5,11 +5,12 @@ module seq_tb;
   localparam real Period = 7.8125;
   localparam int BiasEdge = 3;
   localparam int ReleaseEdge = 48;
+  localparam int BypassEdge = 256;
   localparam real FullScale = 0.5;
   localparam int Window = 32;
   localparam real Tolerance = 0.1;
   localparam real WakeLimit = 1000.0;
-  localparam int Record = 200;
+  localparam int Record = 280;
 
   logic clk_in = 1'b0;
   logic pd = 1'b0;
@@ -18,6 +19,7 @@ module seq_tb;
   logic bias_en;
   logic rst_int;
   logic ready;
+  logic bypass;
   real  vin = 0.0;
   logic dout;
   real  x1;
@@ -37,7 +39,8 @@ module seq_tb;
     .por,
     .bias_en,
     .rst_int,
-    .ready
+    .ready,
+    .bypass
   );
 
   essfir_model model (
@@ -60,9 +63,9 @@ module seq_tb;
 
   task automatic expect_reset(string name);
     #0.01;
-    check(bias_en === 1'b0 && rst_int === 1'b1 && ready === 1'b0,
-          $sformatf("%s: bias_en %b, rst_int %b, ready %b, not at reset at once", name, bias_en,
-                    rst_int, ready));
+    check(bias_en === 1'b0 && rst_int === 1'b1 && ready === 1'b0 && bypass === 1'b1,
+          $sformatf("%s: bias_en %b, rst_int %b, ready %b, bypass %b, not at reset at once", name,
+                    bias_en, rst_int, ready, bypass));
   endtask
 
   // right after follow, so pd rises in the high half of clk and the gated clock falls with it
@@ -104,6 +107,7 @@ module seq_tb;
     int bias_at = 0;
     int ready_at = 0;
     int release_at = 0;
+    int open_at = 0;
     bit moved_back = 1'b0;
     real bits[$];
     realtime times[$];
@@ -117,8 +121,9 @@ module seq_tb;
       if (bias_en === 1'b1 && bias_at == 0) bias_at = n;
       if (ready === 1'b1 && ready_at == 0) ready_at = n;
       if (rst_int === 1'b0 && release_at == 0) release_at = n;
+      if (bypass !== 1'b1 && open_at == 0) open_at = n;
       if ((bias_at != 0 && bias_en !== 1'b1) || (ready_at != 0 && ready !== 1'b1)
-          || (release_at != 0 && rst_int !== 1'b0))
+          || (release_at != 0 && rst_int !== 1'b0) || (open_at != 0 && bypass !== 1'b0))
         moved_back = 1'b1;
       bits.push_back(dout ? 1.0 : -1.0);
     end
@@ -134,6 +139,14 @@ module seq_tb;
       check(ready_at == 0 && release_at == 0,
             $sformatf("%s: released on edge %0d, before edge %0d", name,
                       release_at != 0 ? release_at : ready_at, ReleaseEdge));
+    end
+    if (open_at != 0) $display("%s: bypass fell on edge %0d", name, open_at);
+    if (edges >= BypassEdge) begin
+      check(open_at == BypassEdge,
+            $sformatf("%s: bypass fell on edge %0d, expected %0d", name, open_at, BypassEdge));
+    end else begin
+      check(open_at == 0,
+            $sformatf("%s: bypass fell on edge %0d, before edge %0d", name, open_at, BypassEdge));
     end
     check(!moved_back, $sformatf("%s: an output fell back before pd rose", name));
 
@@ -177,6 +190,16 @@ module seq_tb;
     repeat (4) @(posedge clk_in);
     power_up();
     follow("wake at -0.4 of full scale after pd at edge 20", Record, 1'b1);
+
+    // pd between the release and the bypass opening
+    power_down("pd raised after the second wake");
+    repeat (4) @(posedge clk_in);
+    power_up();
+    follow("count up to edge 150", 150, 1'b0);
+    power_down("pd raised at edge 150");
+    repeat (4) @(posedge clk_in);
+    power_up();
+    follow("wake after pd at edge 150", Record, 1'b1);
 
     // runt pulses, with ready high and in the middle of the count
     @(posedge clk_in);
