@@ -1,7 +1,9 @@
 # DAC gate line filter
 
-A first cut of the filtered gate line was built and simulated, and is not in the netlist yet,
-because its power-up misses dac_reference_settling. In it the sinks took vndac from the diode node vnd through an rppd of 50 kohm (0.5u by 98u) into eight
+Two cuts of the filtered gate line were built and simulated, and neither is in the netlist yet,
+because both miss dac_reference_settling at power-up. The second is kept on the branch
+wip/dac-line-filter; the sequencer's bypass output, which it needs, is in the product (below).
+The first cut: In it the sinks took vndac from the diode node vnd through an rppd of 50 kohm (0.5u by 98u) into eight
 cap_cmim of 41u by 41u (about 20 pF). A transmission gate across the rppd is closed while bypass is
 high, so the line charges with the boosted current. The iref series switch was a transmission gate as
 well. The sequencer gained an output, bypass, high in power-down and falling on edge 40 after pd
@@ -39,3 +41,39 @@ PMOS diode and copy (design review, finding 24) were not built yet.
 
 The leakage sets a conflict for the plan: the filter's noise corner wants about 400 kohm into 20 pF,
 while the sinks' gate leakage allows about 50 kohm for 0.1 % of full scale at ff_hot.
+
+## Second cut (dacref, schematic mirror with the extracted core, tt, ss_cold and ff_hot)
+
+The sequencer now has the bypass output: high from pd or the power-on clear, falling on gated-clock
+edge 256 after pd falls (seq bench 0 failures; 40 cells, setup slack 3.09 ns and hold slack 0.12 ns
+in the flow at tt). The mirror of the second cut, on the branch, differs from the first in these
+ways, each from a failure seen in its dacref runs:
+
+- The sinks' gate leakage is larger than finding 28 assumed: about 3 nA at tt and 10 nA at ff_hot
+  (operating point with the core and compensation cells removed and put back). 80 kohm moved the
+  full scale by 0.12 % at tt and 0.38 % at ff_hot; 50 kohm (0.5u by 98u) gives 0.12, 0.15 and
+  0.22 % at tt, ss_cold and ff_hot, so the corner of 100 kHz needs 30 pF of mim (12 of 41u by 41u).
+- The copy path has its own leg (16 units, 40 uA) into a self-cascoded PMOS diode (24u/3u bottom
+  fingers under 40u/0.5u tops), and a 100 uA copy of it into a 40-unit vnd diode. The copy then
+  follows the diode within 0.5 % from vpc down to 0.25 V of drain at every corner (finding 24). A
+  cascode with its gate on vpdac left the bottom device in deep triode (86 mV across) and vpc
+  settled with a 400 ns time constant; the self-cascode holds 0.12 to 0.18 V across it.
+- The line's boost is four copies of the copy unit into four diode units, switched at their gates.
+  Drain switches put the cascodes' channel charge on vpc when the boost ended, which kicked the line
+  by about 6 %; a PMOS pass gate for the copy's gate was off at ss_cold, where vpc is 0.44 V, and
+  the boosted line sat 8 % low.
+- A 20u bypass switch is about 8 kohm at ss_cold, and the line lagged the diode by 10 mV while it
+  charged; 60u brings that under 10 mV but moves the full scale by 0.15 % at tt and 0.30 % at
+  ff_hot when it opens, against 0.1 %, with the slow turn-off and a 30u dummy on the line.
+
+Its figures: dac_reference_settling 399, 415 and 341 ns at tt, ss_cold and ff_hot against 375 ns;
+the pd-pulse case 400, 427 and 341 ns; the step at the opening 0.15, 0.0002 and 0.30 %. At tt the
+line is inside 1 % at 375 ns and the boost's end then kicks it 2.3 % up; at ss_cold the line starts
+to move only after vpc, at about 150 ns after pd falls, and is 5 % short at 375 ns. A 60u/0.5u
+channel on vnd, emptied as the boost ends, stopped the transient at tt on a time step, so its
+effect there was not read.
+
+The next change named by these runs: vpc's boost made exact (four replica diodes are there; the
+plain boost leg is what sets the error), so the line's boost can last until the line is inside
+0.3 %, and the boost's end kick measured alone and cancelled at its source; then the bypass switch
+sized again against the step row.
