@@ -41,7 +41,8 @@ xpref pref pref vsrc vsrc sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=2
 xpout irefs pref vsrc vsrc sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
 viref irefs iref 0
 
-xmir iref pd vndac vpdac vdd 0 dac_mirror
+* the line filter's bypass open, as in conversion
+xmir iref pd 0 vndac vpdac vdd 0 dac_mirror
 xcore c ck pd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 cdout dout 0 100f
 xrinp sp rinp 0 rppd w={r_in_w} l={r_in_l} b=0

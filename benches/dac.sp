@@ -65,7 +65,8 @@ vrefsense rsense 0 0
 bref vdd irefs i=i(vrefsense)*(1-exp(-(v(vdd)-v(irefs))/50m))
 viref irefs iref 0
 
-xmirror iref pd vndac vpdac vddcore 0 dac_mirror
+* the line filter's bypass open, as in conversion
+xmirror iref pd 0 vndac vpdac vddcore 0 dac_mirror
 cvndac vndac 0 25f
 cvpdac vpdac 0 25f
 

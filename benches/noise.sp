@@ -53,7 +53,8 @@ xpout iref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
 * shares, reaches the output in full. In the loop it is multiplied by the tap pattern instead.
 * The register's pd pin is held high to choose its power-down state, because a stopped clock
 * leaves the latches bistable.
-xmir iref 0 vndac vpdac vdd 0 dac_mirror
+* the line filter's bypass open, as in conversion
+xmir iref 0 0 vndac vpdac vdd 0 dac_mirror
 xcore 0 0 vdd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 
 * next stage, integrator 2 held in reset
@@ -102,12 +103,19 @@ foreach dev xmidp xmidn xrzp xrzn xsensep xsensen xcmdeg
   let ota = ota + "inoise_total_n.xdut.{$dev}.nr1 "^2
 end
 
-* dac_mirror, by device name
+* dac_mirror, by device name, with the line filter's rppd; its bypass is open as in conversion
 let mirror = "inoise_total_n.xmir.xtimer.nr1 "^2
-foreach dev xpdinvn xswitch xinputt xinputb xlegt xlegb xdiodet xdiodeb xclampa xclampn xnorna xnornb xsharpn xboostn xbleg xbswleg xbswndiode xbndiode
+let mirror = mirror + "inoise_total_n.xmir.xtimer2.nr1 "^2
+let mirror = mirror + "inoise_total_n.xmir.xrline.nr1 "^2
+foreach dev xbcgn xbgpassn xbkick xbleg xblegc xblgn xblgoff xbndiodeb xbndiodet xbngoff xbngpass
++ xboost2n xboostn xbyp xbypdum xbypinvn xclampa xclampl xclampn xdiodeb xdiodet xgdn xgswn xinputb
++ xinputt xlegb xlegbb xlegbt xlegt xnor2na xnor2nb xnorna xnornb xpdinvn xsharp2n xsharpn xswitch
++ xtclear xtclear2
   let mirror = mirror + "inoise_total_n.xmir.{$dev}.nsg13_lv_nmos "^2
 end
-foreach dev xpdinvp xpdiode xcopy xclampp xtimercap xnorpa xnorpb xsharpp xboostp xbswdiode xbdiode xbswcopy xbcopy
+foreach dev xbccasc xbcd xbcdcasc xbcgoff xbcgp xbcopy xbdiode xbgoff xbgpass xblgp xboost2p xboostp
++ xbswdiode xbypinvp xccasc xcdcasc xcdiode xclampc xclampp xcopy xgdp xgswp xnor2pa xnor2pb xnorpa
++ xnorpb xpdinvp xpdiode xsharp2p xsharpp xtimercap xtimercap2
   let mirror = mirror + "inoise_total_n.xmir.{$dev}.nsg13_lv_pmos "^2
 end
 

@@ -41,7 +41,8 @@ vrefm rbot 0 0
 fref pref 0 vrefm 1
 xpref pref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
 xpout iref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=10p ad=10p ps=24u pd=24u
-xmir iref 0 vndac vpdac vdd 0 dac_mirror
+* the line filter's bypass open, as in conversion
+xmir iref 0 0 vndac vpdac vdd 0 dac_mirror
 * register held in its power-down state, the latches being bistable with the clock stopped
 xcore 0 0 vdd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout vdd 0 firdac
 

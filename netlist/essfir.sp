@@ -15,7 +15,7 @@ xsum x1p x1n x2p x2n yp yn VDD VSS summer
 xcmp yp yn ck c cb vbn VDD VSS comparator
 
 * tap chain and main fir dac into the first summing nodes
-xmir iref pd vndac vpdac VDD VSS dac_mirror
+xmir iref pd bypass vndac vpdac VDD VSS dac_mirror
 xcore c ck pd vndac vpdac sp sn q1 q1b q2 q2b q3 q3b q4 q4b dout VDD VSS firdac
 
 * compensation dac into the summer, every tap positive
