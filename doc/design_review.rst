@@ -200,31 +200,32 @@ plan for the second release. The rows below are those of the drawn DAC and its r
      - high
      - The sinks' gate line filtered by a series resistance into about 20 pF, quieter returns,
        and an iref noise limit in the datasheet.
-     - Pending (``dac_reference_filter``). A first cut missed dac_reference_settling and is not
-       in the netlist; it showed that a MOS line capacitor leaks too much at ff_hot and that the
-       sinks' gate leakage limits the resistance (``doc/notes/dac-line-filter.md``). Row
-       noise_estimate, missed at every corner.
+     - The line is built: 50 kOhm into 30 pF of MIM, a 106 kHz corner, the bypass open in
+       conversion (``doc/notes/dac-line-filter.md``). Row noise_estimate, still missed at every
+       corner (112.3 uV at tt with an earlier sizing of the copy path), pending; row dac_line_leakage (0.026, 0.009 and 0.162 %, same runs).
    * - 22
      - If the filter's bypass opens when the boost ends, the line is still short of its final
        value and settles with the filter's time constant, enough to add one count to dc_err.
      - high
      - The bypass opens after the line has settled to 0.1 % through the diode, timed by the
        sequencer before the release, and dacref judges against the true final value.
-     - Pending with the filter (``dac_reference_filter``). The first cut opened the bypass on
-       edge 40 and was still 2 to 3 % high there at tt.
+     - The sequencer's bypass output falls on gated-clock edge 256 (seq bench, row seq_bench),
+       after the dc window; row dac_reference_settling, judged with the bypass closed against the
+       operating point with pd low (280, 343 and 281 ns at tt, ss_cold and ff_hot, own dacref runs before the clean-clone run); row dac_reference_step at the opening (0.008, 0.089 and 0.094 %, same runs).
    * - 23
      - The boost timer resets through its rppd, so a pd pulse of 30 to 150 ns leaves it high and
        the emptied line recharges with the filter's time constant, about 10 us.
      - high
      - pd clears the timer at once. dacref adds a 100 ns pd pulse after the DAC has settled.
-     - Pending (``dac_reference_pulse``), with the filter.
+     - Row dac_reference_pulse (278, 334 and 281 ns, same runs); the seq bench's pd pulses raise bypass at once.
    * - 24
      - The PMOS copy's error follows vpdac - vndac at about 6 %/V, so lower sink gm/I and
        stronger returns take dac_full_scale to about -3.2 % at ss_cold.
      - high
      - Cascode the PMOS diode and copy before either overdrive moves.
-     - Pending with the filter (``dac_reference_filter``); the overdrives have not moved, and
-       dac_full_scale holds at every corner on the extracted core.
+     - The copy path is self-cascoded (a second leg into a self-cascoded PMOS diode and its
+       copy), which follows the diode within 0.5 % down to 0.25 V of drain at every corner. Row
+       dac_full_scale at every corner (0.01, 1.84 and 1.65 %, dac bench on the extracted core).
    * - 27
      - The whole macro on transistors converting a sine falls 7 to 11 dB under the model with the
        same figures, its second harmonic at -52 to -55 dBc. gp is two stages after q and gn one,
@@ -246,8 +247,7 @@ Fourth review
 
 Findings 28 to 31 come from reading the drawn core's first measurements, and 34 and 35 from a
 review of the amendments that followed, which worked their numbers at the corners. The rows below
-are those of the drawn core. Findings 32, 33 and 36 belong to the filtered reference line and
-stand with it.
+are those of the drawn core, then 32, 33 and 36, those of the filtered reference line.
 
 .. list-table::
    :header-rows: 1
@@ -266,9 +266,10 @@ stand with it.
      - R, C and the vndac diode chosen together (at most 0.25 % of full scale from leakage at
        ff_hot, corner near 100 kHz), the top finger shrunk as the bottom finger grows, and the
        bypass timed by the sequencer.
-     - Pending with the filter (``dac_reference_filter``). The larger bottom finger is tried in
-       ``doc/notes/firdac-crossover.md`` (section Sink unit); dac_full_scale holds at every
-       corner on the extracted core.
+     - Row dac_line_leakage, read from the operating points with the bypass open and closed
+       (0.026, 0.009 and 0.162 %, same runs): the sinks leak about 5 nA at ff_hot, so 50 kOhm and 30 pF; rows
+       dac_full_scale and dac_reference_settling at every corner. The larger bottom finger is
+       tried in ``doc/notes/firdac-crossover.md`` (section Sink unit).
    * - 29
      - Complementary flops brought the schematic's crossover difference under 1 ps but left
        14.6 to 27.5 ps extracted, because the twin's nodes carried 40 to 90 % more wiring, and
@@ -325,3 +326,36 @@ stand with it.
        the charge deficit towards sn stayed 26 to 34 ps larger; the extracted netlist traced it
        to the gn jumper running one track nearer the tails than gp's, and VSS shields about
        the jumpers brought it to 2.6 to 9.8 ps (``doc/notes/firdac-crossover.md``, attempt 6).
+   * - 32
+     - With the bypass closed the line settles through the vndac diode with a time constant of
+       140 to 200 ns at 20 pF, the copy's source switch kicks it by about 20 % of the DAC current
+       when the boost ends, and a bypass opening at cycle 40 leaves 1.2 to 1.4 % to decay with
+       the filter's R C.
+     - high
+     - The bypass stays closed through the release and the dc window and opens at a later
+       count; the copy's kick removed; the boost lasts until the line is within 1 %.
+     - The copy path carries 100 uA into a 40-unit diode (time constant near 60 ns); the line's
+       boost is four copy units into four diode units, switched at their gates, with a channel
+       on vnd for the rest of the kick; the boost lasts about 290 ns. Rows
+       dac_reference_settling (280, 343 and 281 ns at tt, ss_cold and ff_hot, own dacref runs before the clean-clone run) and dac_reference_pulse (278, 334 and 281 ns, same runs); the seq bench's
+       check of bypass.
+   * - 33
+     - About 69 uV of the mirror's 151 uV lies below 200 kHz, where a 100 kHz pole removes
+       little, so the filter alone leaves noise_estimate near 90 to 102 uV.
+     - medium
+     - More gate area or fewer stages in the mirror; the noise deck carries R and C with the
+       bypass open.
+     - The noise deck lists the line's rppd and every new device, with the bypass open; the
+       copy path's PMOS units sit in moderate inversion and the vnd diode has five times the
+       units. The mirror's part fell from 151 to 82.9 uV at tt, 46 uV of it the filter's own
+       resistance; row noise_estimate still missed (112.3 uV at tt with an earlier sizing of the copy path), pending.
+   * - 36
+     - A bypass switch fast enough at ss_cold injects about 0.45 % of full scale into the line
+       at ff_hot when it opens.
+     - medium
+     - The switch sized for ss_cold and its charge cancelled: dummies and a slow turn-off
+       towards the diode side.
+     - 40u switch with a slow gate fall and a 23.5u dummy on the line whose gate rises after
+       it; without the dummy the opening moved the full scale by -0.7, -0.9 and -1.1 % at
+       ss_cold, tt and ff_hot (``doc/notes/dac-line-filter.md``). Row dac_reference_step at
+       every corner (0.008, 0.089 and 0.094 %, same runs).

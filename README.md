@@ -22,8 +22,8 @@ inp/inn --R_in--+--[OTA1, C1 bank]-x1--+--R_2--[OTA2, C2 bank]-x2--+
                 +------- q1..q4 <- tap chain (falling edge) <-------------------+
                                         q1 -> dout
 clk -> clkbuf (gated by pd) -> comparator (rising), chain (falling), sequencer
-pd -> sequencer -> bias_en, rst_int, ready;  bias (beta multiplier) -> OTAs, comparator, vcm
-iref -> DAC reference mirror (opened in power-down)
+pd -> sequencer -> bias_en, rst_int, ready, bypass;  bias (beta multiplier) -> OTAs, comparator, vcm
+iref -> DAC reference mirror (opened in power-down) -> RC-filtered sink gate line (bypassed to edge 256)
 ```
 
 ## Results

@@ -1,14 +1,13 @@
 # DAC gate line filter
 
-Two cuts of the filtered gate line were built and simulated, and neither is in the netlist yet,
-because both miss dac_reference_settling at power-up. The second is kept on the branch
-wip/dac-line-filter; the sequencer's bypass output, which it needs, is in the product (below).
-The first cut: In it the sinks took vndac from the diode node vnd through an rppd of 50 kohm (0.5u by 98u) into eight
-cap_cmim of 41u by 41u (about 20 pF). A transmission gate across the rppd is closed while bypass is
-high, so the line charges with the boosted current. The iref series switch was a transmission gate as
-well. The sequencer gained an output, bypass, high in power-down and falling on edge 40 after pd
-falls (33 cells, setup slack 3.07 ns and hold slack 0.12 ns in the flow), and the boost's timer was
-emptied by pd at once.
+The sinks take their gate from a line fed from the vndac diode node through 50 kohm of rppd into
+30 pF of cap_cmim, bypassed by a switch from pd falling until the sequencer's gated-clock edge 256.
+It came on the third cut; the first two missed dac_reference_settling, and each failure is kept
+below with its cause and fix. The first cut: the sinks took vndac from the diode node vnd through an
+rppd of 50 kohm (0.5u by 98u) into eight cap_cmim of 41u by 41u (about 20 pF). A transmission gate
+across the rppd was closed while bypass was high, so the line charged with the boosted current. The
+iref series switch was a transmission gate as well. The sequencer gained an output, bypass, falling
+on edge 40 after pd falls, and the boost's timer was emptied by pd at once.
 
 ## Gate leakage of a MOS line capacitor
 
@@ -42,12 +41,23 @@ PMOS diode and copy (design review, finding 24) were not built yet.
 The leakage sets a conflict for the plan: the filter's noise corner wants about 400 kohm into 20 pF,
 while the sinks' gate leakage allows about 50 kohm for 0.1 % of full scale at ff_hot.
 
+## Leakage read through the bench's node shunts
+
+dacref's rshunt of 1e10, set once to get its transient past a stalled time step, read the leakage
+drop as 0.12 % at tt and 0.22 % at ff_hot; with no shunt, or 1e12, the operating points give 0.025
+and 0.157 %, about 0.6 and 5 nA. The shunts on the nodes around the line drew more than the sinks.
+The bench keeps 1e12 and holds the time step to 0.5 ns instead, which got the tt transient past the
+stall.
+
 ## Second cut (dacref, schematic mirror with the extracted core, tt, ss_cold and ff_hot)
+
+The leakage figures of this section were read with rshunt at 1e10 and are high by the amount of
+the section above.
 
 The sequencer now has the bypass output: high from pd or the power-on clear, falling on gated-clock
 edge 256 after pd falls (seq bench 0 failures; 40 cells, setup slack 3.09 ns and hold slack 0.12 ns
-in the flow at tt). The mirror of the second cut, on the branch, differs from the first in these
-ways, each from a failure seen in its dacref runs:
+in the flow at tt). The mirror of the second cut differs from the first in these ways, each from a
+failure seen in its dacref runs:
 
 - The sinks' gate leakage is larger than finding 28 assumed: about 3 nA at tt and 10 nA at ff_hot
   (operating point with the core and compensation cells removed and put back). 80 kohm moved the
@@ -73,7 +83,26 @@ to move only after vpc, at about 150 ns after pd falls, and is 5 % short at 375 
 channel on vnd, emptied as the boost ends, stopped the transient at tt on a time step, so its
 effect there was not read.
 
-The next change named by these runs: vpc's boost made exact (four replica diodes are there; the
-plain boost leg is what sets the error), so the line's boost can last until the line is inside
-0.3 %, and the boost's end kick measured alone and cancelled at its source; then the bypass switch
-sized again against the step row.
+## Third cut, built
+
+Three changes from the second cut's runs, then the bypass switch sized against the step row:
+
+- The copy path's PMOS units made small (12u/1.5u under 40u/0.5u a 20 uA unit) and its leg back to
+  8 units, so vpc settles with a time constant near 25 ns; the copy into the vnd diode raised to
+  100 uA and the diode to 40 units, so the closed line settles with a time constant near 60 ns.
+- vpc's and vpdac's boost legs and vpc's boost diodes switched at their gates: drain switches on
+  the legs pulled va 8 mV down when the boost ended, and vpc followed.
+- The line's boost shortened to about 290 ns, with a 60u channel on vnd that forms as the boost
+  ends and takes back the NMOS boost diode's gate charge.
+
+The bypass switch at 60u moved the full scale by -0.14 % at tt and -0.28 % at ff_hot when it
+opened with a 30u dummy; the dummy's effect is 0.023 to 0.027 % a micrometre, and its zero lies at
+30u at ss_cold and 41u at ff_hot, so no dummy fits all three with 60u. At 40u the switch keeps the
+line within 10 mV of vnd at ss_cold and a 23.5u dummy puts the step at 0.008, 0.089 and 0.094 % at
+tt, ss_cold and ff_hot (dacref, schematic mirror, extracted core), against 0.1 %.
+
+With the copy path exact the dac bench read the full scale 0.4, 2.1 and 1.1 % low at tt, ss_cold
+and ff_hot (extracted core; the old plain copy's 6 %/V had held it up by 1.3 and 2.5 % at tt and
+ff_hot), so the copy is 1 % wide: 0.01, 1.84 and 1.65 %.
+
+The figures of the clean-clone run stand in the README's table.
