@@ -36,7 +36,10 @@ layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, o
 cdac, powerup, noise and model. Every other block is its schematic (hand-written SPICE with kit devices,
 junction areas and estimated wire loads between blocks). The model's figures come from the
 real-number model (`model/essfir_model.sv`, Verilator), whose bench takes every parameter from the
-block decks it runs at the same corner, the drawn core extracted.
+block decks it runs at the same corner, the drawn core extracted. That run predates the filtered
+DAC gate line; the clean-clone run of the line (commit bf2a71b) met the DAC reference rows but its
+loop bench at ff_hot and dynamic-error bench at tt ran past their time limits, so its figures are
+not in this table (`doc/notes/dac-line-filter.md`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|

@@ -105,4 +105,11 @@ With the copy path exact the dac bench read the full scale 0.4, 2.1 and 1.1 % lo
 and ff_hot (extracted core; the old plain copy's 6 %/V had held it up by 1.3 and 2.5 % at tt and
 ff_hot), so the copy is 1 % wide: 0.01, 1.84 and 1.65 %.
 
-The figures of the clean-clone run stand in the README's table.
+## Loop and dynamic-error benches past their time limits
+
+The clean-clone run of this cut met every dacref row and wake and the dc rows at tt and ss_cold,
+but the loop bench at ff_hot passed its 60 minutes and the dynamic-error bench at tt its 75. The
+loop's CPU rose from about 1077 s to 1665 s at tt and 1470 s at ss_cold. The likely cause, not
+yet measured alone, is the time step that the 30 pF line, the 100 uA copy path and the added
+switch and gate nodes force on the transient. Not mended yet; the README's table still holds the
+run before this cut.
