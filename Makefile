@@ -53,7 +53,7 @@ CROSSINGS := slow_cold_typ,fast_hot_low,ss_bcs,ff_wcs
 
 crossings: venv
 	@status=0; \
-	signoff sim signoff/scratch/crossings.toml ota1 ota2 comp bias pd dac dacref cdac --corner $(CROSSINGS) --schematic -j 3 || status=1; \
+	signoff sim signoff/scratch/crossings.toml ota1 ota2 comp compdelay bias pd dac dacref cdac --corner $(CROSSINGS) --schematic -j 3 || status=1; \
 	signoff sim signoff/scratch/crossings.toml loop --corner ss_bcs,ff_wcs --schematic -j 2 || status=1; \
 	exit $$status
 
@@ -84,12 +84,18 @@ plots: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, because the loop's long runs leave cores idle late in essfir
+# the configurations run side by side, because the loop's long runs leave cores idle late in essfir.
+# their cores add up to about the machine's eight: with eight each, sixteen runs shared the machine,
+# the longest at half a core each, and the dynamic-error record at tt and the loop at ff_hot ran
+# past their time-outs
+CORES_essfir := 6
+CORES_firdac := 4
+cores = $(or $(CORES_$(basename $(notdir $(1)))),2)
+
 signoff:
 	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	$(foreach config,$(CONFIGS),signoff run -j $(call cores,$(config)) $(config) \
+	  > build/logs/$(basename $(notdir $(config))).log 2>&1 & pids="$$pids $$!"; ) \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

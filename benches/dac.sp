@@ -9,26 +9,11 @@ fir dac: drawn core and reference mirror into the input resistors
 .csparam zero={tzero}
 .csparam tstop={tzero+tclk/2+5*tclk+4n}
 
-* the flip-flops leave a node held by off devices in every static clock state, so the operating
-* point at ss_cold needs a path to ground on every node
-.option rshunt=1e12
-
-vdd vdd 0 {vdd}
-vddcore vddcore 0 {vdd}
-vcm vcm 0 {0.55*vdd}
-
-* clock, power-down held low so the run starts from a settled mirror
-* the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period, and
+* the clock: the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period, and
 * the walking zero after it on the fast clock again
 vclk clkf 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk} 42)
 vslow clks clkf pulse(0 {vdd} {tdclk+42*tclk} 100p 100p {tclk/2-100p} {tslow} 5)
 vzero clkz clks pulse(0 {vdd} {tzero} 100p 100p {tclk/2-100p} {tclk} 5)
-rclk clkz clk 50
-vpd pds 0 0
-rpd pds pd 50
-xclkbuf clk pd ck vdd 0 clkbuf
-* the comparator latch and the sequencer on the same clock
-cck ck 0 60f
 
 * decisions change 1 ns after rising edge n and are taken at falling edge n:
 * 4..15 ones, 16..27 zeros, 28..37 alternating, zeros with a single one at 42, then ones from 47
@@ -43,109 +28,27 @@ vpat cs 0 pwl(0 0
 + {tc+36*tclk} 0 {tc+0.1n+36*tclk} {vdd} {tc+37*tclk} {vdd} {tc+0.1n+37*tclk} 0
 + {tc+42*tclk} 0 {tc+0.1n+42*tclk} {vdd} {tc+42*tclk+tslow} {vdd} {tc+0.1n+42*tclk+tslow} 0
 + {tzero+1n} 0 {tzero+1.1n} {vdd} {tzero+1n+4*tclk} {vdd} {tzero+1.1n+4*tclk} 0)
-rpat cs c 50
-
-xcore c ck pd vndac vpdac spc snc q1 q1b q2 q2b q3 q3b q4 q4b dout vddcore 0 firdac
-cdout dout 0 100f
-* tap lines run on to the compensation cells
-cq1 q1 0 15f
-cq1b q1b 0 15f
-cq2 q2 0 15f
-cq2b q2b 0 15f
-cq3 q3 0 15f
-cq3b q3b 0 15f
-cq4 q4 0 15f
-cq4b q4b 0 15f
-
-* system reference: exactly 0.1 V over an rppd of R_in, folding back as the pin comes within 0.2 V
-* of vdd. the loop's pmos copy of it runs 1 to 2 % high at ff_hot, which this row must not judge.
-vref rref 0 0.1
-xref rref rsense 0 rppd w={r_in_w} l={r_in_l} b=0
-vrefsense rsense 0 0
-bref vdd irefs i=i(vrefsense)*(1-exp(-(v(vdd)-v(irefs))/50m))
-viref irefs iref 0
-
-* the line filter's bypass open, as in conversion
-xmirror iref pd 0 vndac vpdac vddcore 0 dac_mirror
-cvndac vndac 0 25f
-cvpdac vpdac 0 25f
-
-* ammeters at the core's pins, ahead of the summing-node pole
-vsp sp spc 0
-vsn sn snc 0
-
-* first integrator's input node: R_in to the input held at vcm, plus the summing-node capacitance
-xrinp sp rinp 0 rppd w={r_in_w} l={r_in_l} b=0
-xrinn sn rinn 0 rppd w={r_in_w} l={r_in_l} b=0
-vrinp vcm rinp 0
-vrinn vcm rinn 0
-csp sp 0 0.5p
-csn sn 0 0.5p
 
 * the summing nodes are held at vcm from the alternating stretch on, as the first integrator holds
 * them, because the core's 0.4 pF on each pin otherwise turns their motion into microamperes
 .param thold={tdclk+tclk/2+28*tclk}
 vhold hold 0 pwl(0 0 {thold} 0 {thold+0.1n} 1)
-shp sp vcm hold 0 holdswitch
-shn sn vcm hold 0 holdswitch
-.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.include benches/dac_fixture.inc
 
 .control
 save v(vcm) v(sp) v(sn) v(ck) v(q1) v(q4) v(xcore.gp1) v(xcore.gn1) i(vsp) i(vsn) i(vrinp) i(vrinn) i(vddcore) i(vdd) i(viref)
 tran 20p $&tstop
 let vh = 0.5*vsupply
-let ip = i(vsp)
-let in = i(vsn)
-let idiff = ip - in
-let icm = ip + in
-let rp = (v(vcm) - v(sp))/i(vrinp)
-let rn = (v(vcm) - v(sn))/i(vrinn)
 
-* full scale and common mode: all taps one way before falling edge 16, the other before edge 28
+* full scale and common mode: all taps one way before falling edge 16, the other before edge 28,
+* and the walking one from falling edge 42
 let tones = tfirst + 16*period - 0.3n
 let tzeros = tfirst + 28*period - 0.3n
-let measured = 1
-let statics = vector(8)
-let k = 0
-while k < 8
-  let sample = 1
-  if k = 0
-    meas tran sample find rp at=$&tones > /dev/null
-  end
-  if k = 1
-    meas tran sample find rn at=$&tzeros > /dev/null
-  end
-  if k = 2
-    meas tran sample find ip at=$&tones > /dev/null
-  end
-  if k = 3
-    meas tran sample find in at=$&tones > /dev/null
-  end
-  if k = 4
-    meas tran sample find ip at=$&tzeros > /dev/null
-  end
-  if k = 5
-    meas tran sample find in at=$&tzeros > /dev/null
-  end
-  if k = 6
-    meas tran sample find icm at=$&tones > /dev/null
-  end
-  if k = 7
-    meas tran sample find icm at=$&tzeros > /dev/null
-  end
-  if sample = 1
-    let measured = 0
-  end
-  let statics[k] = sample
-  let k = k + 1
-end
-let rin = (statics[0] + statics[1])/2
-let ipones = statics[2]
-let inones = statics[3]
-let ipzeros = statics[4]
-let inzeros = statics[5]
-let ifs = ((ipones - inones) - (ipzeros - inzeros))/2
-let idac = 0.5/rin
+let walk = 42
+.endc
+.include benches/dac_walk.inc
+.control
 if measured = 1 & ifs > 0
   let fs_err_pct = 100*abs(ifs/idac - 1)
   echo "fs_err_pct = $&fs_err_pct"
@@ -318,45 +221,6 @@ if tckenter > 0 & tckzero > 0
     echo "deficit_sn_ps = $&deficit_sn_ps"
     echo "charge_skew_ps = $&charge_skew_ps"
   end
-end
-
-* walking one: q1..q4 high in turn from falling edge 42 to 46
-* the summing-node swing at each change kicks vndac by a few mV, which takes tens of ns to fade,
-* so a tap is read as its share of the sinks on both sides in its own period, times the static
-* full scale. the returns are taken from the static states.
-let iretp = -ipzeros
-let iretn = -inones
-let wall = ipones + iretp
-let weights = vector(4)
-let k = 0
-while k < 4
-  let tstop = tfirst + 42*period + (k + 1)*slow - 0.2n
-  let tstart = tstop - 1n
-  let ipwalk = 1
-  let inwalk = 1
-  meas tran ipwalk avg ip from=$&tstart to=$&tstop > /dev/null
-  meas tran inwalk avg in from=$&tstart to=$&tstop > /dev/null
-  if ipwalk = 1 | inwalk = 1
-    let measured = 0
-  end
-  let share = (ipwalk + iretp)/(ipwalk + iretp + inwalk + iretn)
-  let weights[k] = share*wall/(idac/4)
-  let k = k + 1
-end
-if measured = 1 & wall > 0
-  let weight1 = weights[0]
-  let weight2 = weights[1]
-  let weight3 = weights[2]
-  let weight4 = weights[3]
-  echo "weight1 = $&weight1"
-  echo "weight2 = $&weight2"
-  echo "weight3 = $&weight3"
-  echo "weight4 = $&weight4"
-
-* a unit's sigma(I)/I from tap 1 against the mean of four: sqrt(5) for five units a tap, sqrt(4/3)
-* for a deviation from a mean that contains it
-  let unit_dev_pct = 100*(weight1/mean(weights) - 1)*sqrt(5*4/3)
-  echo "unit_dev_pct = $&unit_dev_pct"
 end
 
 * supply of the core and mirror over the alternating stretch, iref apart

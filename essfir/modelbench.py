@@ -23,8 +23,8 @@ FIGURES = (
     ("ota1", "gbw_mhz", "gbw1_mhz"),
     ("ota2", "gain_db", "gain2_db"),
     ("ota2", "gbw_mhz", "gbw2_mhz"),
-    ("comp", "delay_ps", "comp_delay_ps"),
-    ("comp", "offset_mv", "comp_offset_mv"),
+    ("compdelay", "delay_ps", "comp_delay_ps"),
+    ("compdelay", "offset_mv", "comp_offset_mv"),
     ("dac", "clkq_ps", "clkq_ps"),
     ("dac", "weight1", "weight1"),
     ("dac", "weight2", "weight2"),
@@ -34,7 +34,7 @@ FIGURES = (
     ("dac", "crossover_skew_ps", "skew_ps"),
     ("noise", "inband_noise_estimate_uv", "noise_uv"),
 )
-DECKS = ("dac", "comp", "noise", "ota1", "ota2")
+DECKS = ("dac", "compdelay", "noise", "ota1", "ota2")
 PRINTED = {"noise_uv": "noise_estimate_uv"}
 JITTER_PS = 5.0
 

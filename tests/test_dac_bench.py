@@ -1,6 +1,6 @@
 """The dac deck's timing figures, run by ngspice on ideal waveforms of known timing.
 
-The deck's own .control block runs against sources that stand in for the core. ngspice is needed;
+The deck's own .control blocks run against sources that stand in for the core. ngspice is needed;
 without it the test fails.
 """
 
@@ -11,7 +11,8 @@ import subprocess
 
 import pytest
 
-DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "dac.sp")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "dac.sp")
 
 # edge 42 turns tap 1 towards sp and edge 51 towards sn; the fall of ck crosses half supply at t42
 # and t51. towards sp the current ramps from 200 to 300 ps; towards sn it ramps 90 % of its step from
@@ -57,11 +58,18 @@ rref irefn 0 1meg
 """
 
 
+def expand(match):
+    with open(os.path.join(ROOT, match.group(1))) as handle:
+        return handle.read()
+
+
 def control():
+    """The deck's control blocks in order, those of its includes under benches/ among them."""
     with open(DECK) as handle:
-        found = re.search(r"(?ms)^\.control\n(.*?)^\.endc$", handle.read())
-    assert found, "benches/dac.sp has no .control block"
-    return ".control\nset num_threads=1\n" + found.group(1) + ".endc\n.end\n"
+        text = re.sub(r"(?m)^\.include (benches/\S+)$", expand, handle.read())
+    blocks = re.findall(r"(?ms)^\.control\n(.*?)^\.endc$", text)
+    assert blocks, "benches/dac.sp has no .control block"
+    return ".control\nset num_threads=1\n" + "".join(blocks) + ".endc\n.end\n"
 
 
 def run(tmp_path, gnhigh=1.2, snstep=25e-6):

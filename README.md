@@ -32,8 +32,8 @@ All figures below come from one clean-clone run of `make test` (`signoff run` of
 `signoff/essfir.toml` and `signoff/firdac.toml`, 73 minutes on 8 cores, with the dynamic-error bench), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
-layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, ota1, dac, dacref,
-cdac, powerup, noise and model. Every other block is its schematic (hand-written SPICE with kit devices,
+layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, compdelay, ota1,
+dac, dacunit, dynerr, dacref, cdac, powerup, noise and model. Every other block is its schematic (hand-written SPICE with kit devices,
 junction areas and estimated wire loads between blocks). The model's figures come from the
 real-number model (`model/essfir_model.sv`, Verilator), whose bench takes every parameter from the
 block decks it runs at the same corner, the drawn core extracted. That run predates the filtered
@@ -241,7 +241,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 |---|---|
 | `netlist/` | one block a file, hand-written SPICE; `values.param` and `sequencer.sp` are generated |
 | `layout/` | the klayout.db script of the drawn FIR DAC core and its plot script |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and the fixtures that the comparator and dac decks share |
 | `essfir/` | coefficient synthesis, the loop bench and its measurement, the model bench, its SNDR and swing measurement, the model's sweeps, the dynamic-error fit and its recorded bitstream, and the loop's spectrum on transistors |
 | `model/` | the real-number SystemVerilog model of the loop and its record bench (Verilator); `values.svh` is generated |
 | `rtl/`, `synth/` | the power-up sequencer and its synthesis to kit standard cells |

@@ -109,7 +109,23 @@ ff_hot), so the copy is 1 % wide: 0.01, 1.84 and 1.65 %.
 
 The clean-clone run of this cut met every dacref row and wake and the dc rows at tt and ss_cold,
 but the loop bench at ff_hot passed its 60 minutes and the dynamic-error bench at tt its 75. The
-loop's CPU rose from about 1077 s to 1665 s at tt and 1470 s at ss_cold. The likely cause, not
-yet measured alone, is the time step that the 30 pF line, the 100 uA copy path and the added
-switch and gate nodes force on the transient. Not mended yet; the README's table still holds the
-run before this cut.
+loop's CPU read 1665 s at tt and 1470 s at ss_cold there, against about 1077 s before the line.
+
+Cause, measured afterwards with each run on a core of its own: the line costs little. The whole
+1.6 us loop at tt took 1278 s of CPU with this mirror and 1201 s with the mirror before it (same
+extracted core, run side by side); its first 300 ns, where the boosts run, took 23,110 Newton
+iterations against 22,263. 150 periods of the dynamic-error record took 255 s against 227 s. The
+time-outs came from the run's sharing of the machine: `make signoff` started both configurations
+with all eight cores each, so sixteen runs shared eight cores for most of the hour and the longest
+got about half a core (the loop at tt: 1665 s of CPU in 3409 s of wall time). Eight and sixteen
+copies of a 100 ns loop slice side by side took 70.5 s and 74.5 s of CPU each, so the sharing
+itself cost little CPU; it stretched the wall time of the long runs.
+
+Fix: the Makefile runs essfir on six cores and firdac on four. The mismatch samples, which were
+most of the run's CPU, got shorter decks of their own: comp.sp is the offset ramp alone (127 s at
+tt, where ramp and delay took 190 s), with the delay at 1 mV overdrive in compdelay.sp at the
+corners, and dacunit.sp is the dac bench's walking one alone, about 300 ns against 540 ns (141 s a
+sample at tt against 229 to 261 s), for dac_tap_mismatch's 30 samples. comp and compdelay print
+offset, hysteresis and delay unchanged to the last digit at the three corners; dacunit's
+unit_dev_pct lies within 0.04 % of the dac bench's on three samples at tt, while its weights read
+about 0.6 % low, its statics being less settled, and no row reads them.

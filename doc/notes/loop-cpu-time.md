@@ -23,3 +23,10 @@ the comparator's and the DAC's mismatch samples of the same run, each corner too
 of wall time, so the bench's time-out is 60 minutes. In the later clean-clone run that added the
 model, noise and sequencer benches, the loop took 1046, 960 and 1050 s of CPU, and 837 s at tt
 when run alone on a quieter machine.
+
+## Filtered DAC line
+
+With the DAC reference on its filtered line the whole loop at tt took 1278 s of CPU run alone,
+against 1201 s for the mirror before it in the same session. In the line's first clean-clone run
+sixteen runs shared the eight cores and the loop at ff_hot passed its 60 minutes; the Makefile now
+gives essfir six cores and firdac four (`doc/notes/dac-line-filter.md`).
