@@ -202,7 +202,8 @@ plan for the second release. The rows below are those of the drawn DAC and its r
        and an iref noise limit in the datasheet.
      - The line is built: 50 kOhm into 30 pF of MIM, a 106 kHz corner, the bypass open in
        conversion (``doc/notes/dac-line-filter.md``). Row noise_estimate, still missed at every
-       corner (112.3 uV at tt with an earlier sizing of the copy path), pending; row dac_line_leakage (0.026, 0.009 and 0.162 %, same runs).
+       corner (112.6, 112.7 and 111.3 uV at tt, ss_cold and ff_hot, clean-clone run of commit
+       3d07dad), pending; row dac_line_leakage (0.026, 0.009 and 0.162 %, same run).
    * - 22
      - If the filter's bypass opens when the boost ends, the line is still short of its final
        value and settles with the filter's time constant, enough to add one count to dc_err.
@@ -211,13 +212,15 @@ plan for the second release. The rows below are those of the drawn DAC and its r
        sequencer before the release, and dacref judges against the true final value.
      - The sequencer's bypass output falls on gated-clock edge 256 (seq bench, row seq_bench),
        after the dc window; row dac_reference_settling, judged with the bypass closed against the
-       operating point with pd low (280, 343 and 281 ns at tt, ss_cold and ff_hot, own dacref runs before the clean-clone run); row dac_reference_step at the opening (0.008, 0.089 and 0.094 %, same runs).
+       operating point with pd low (280, 343 and 281 ns at tt, ss_cold and ff_hot, clean-clone run of
+       commit 3d07dad); row dac_reference_step at the opening (0.008, 0.089 and 0.094 %, same run).
    * - 23
      - The boost timer resets through its rppd, so a pd pulse of 30 to 150 ns leaves it high and
        the emptied line recharges with the filter's time constant, about 10 us.
      - high
      - pd clears the timer at once. dacref adds a 100 ns pd pulse after the DAC has settled.
-     - Row dac_reference_pulse (278, 334 and 281 ns, same runs); the seq bench's pd pulses raise bypass at once.
+     - Row dac_reference_pulse (278, 334 and 281 ns, clean-clone run of commit 3d07dad); the seq
+       bench's pd pulses raise bypass at once.
    * - 24
      - The PMOS copy's error follows vpdac - vndac at about 6 %/V, so lower sink gm/I and
        stronger returns take dac_full_scale to about -3.2 % at ss_cold.
@@ -267,7 +270,8 @@ are those of the drawn core, then 32, 33 and 36, those of the filtered reference
        ff_hot, corner near 100 kHz), the top finger shrunk as the bottom finger grows, and the
        bypass timed by the sequencer.
      - Row dac_line_leakage, read from the operating points with the bypass open and closed
-       (0.026, 0.009 and 0.162 %, same runs): the sinks leak about 5 nA at ff_hot, so 50 kOhm and 30 pF; rows
+       (0.026, 0.009 and 0.162 %, clean-clone run of commit 3d07dad): the sinks leak about 5 nA at
+       ff_hot, so 50 kOhm and 30 pF; rows
        dac_full_scale and dac_reference_settling at every corner. The larger bottom finger is
        tried in ``doc/notes/firdac-crossover.md`` (section Sink unit).
    * - 29
@@ -337,7 +341,8 @@ are those of the drawn core, then 32, 33 and 36, those of the filtered reference
      - The copy path carries 100 uA into a 40-unit diode (time constant near 60 ns); the line's
        boost is four copy units into four diode units, switched at their gates, with a channel
        on vnd for the rest of the kick; the boost lasts about 290 ns. Rows
-       dac_reference_settling (280, 343 and 281 ns at tt, ss_cold and ff_hot, own dacref runs before the clean-clone run) and dac_reference_pulse (278, 334 and 281 ns, same runs); the seq bench's
+       dac_reference_settling (280, 343 and 281 ns at tt, ss_cold and ff_hot) and
+       dac_reference_pulse (278, 334 and 281 ns), clean-clone run of commit 3d07dad; the seq bench's
        check of bypass.
    * - 33
      - About 69 uV of the mirror's 151 uV lies below 200 kHz, where a 100 kHz pole removes
@@ -347,8 +352,9 @@ are those of the drawn core, then 32, 33 and 36, those of the filtered reference
        bypass open.
      - The noise deck lists the line's rppd and every new device, with the bypass open; the
        copy path's PMOS units sit in moderate inversion and the vnd diode has five times the
-       units. The mirror's part fell from 151 to 82.9 uV at tt, 46 uV of it the filter's own
-       resistance; row noise_estimate still missed (112.3 uV at tt with an earlier sizing of the copy path), pending.
+       units. The mirror's part fell from 151.5 to 83.3 uV at tt (clean-clone run of commit
+       3d07dad); an own run with an earlier sizing of the copy path put 46 uV of its 82.9 uV in
+       the filter's own resistance. Row noise_estimate still missed (112.6 uV at tt), pending.
    * - 36
      - A bypass switch fast enough at ss_cold injects about 0.45 % of full scale into the line
        at ff_hot when it opens.
@@ -358,4 +364,4 @@ are those of the drawn core, then 32, 33 and 36, those of the filtered reference
      - 40u switch with a slow gate fall and a 23.5u dummy on the line whose gate rises after
        it; without the dummy the opening moved the full scale by -0.7, -0.9 and -1.1 % at
        ss_cold, tt and ff_hot (``doc/notes/dac-line-filter.md``). Row dac_reference_step at
-       every corner (0.008, 0.089 and 0.094 %, same runs).
+       every corner (0.008, 0.089 and 0.094 %, clean-clone run of commit 3d07dad).

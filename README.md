@@ -28,51 +28,52 @@ iref -> DAC reference mirror (opened in power-down) -> RC-filtered sink gate lin
 
 ## Results
 
-All figures below come from one clean-clone run of `make test` (`signoff run` of
-`signoff/essfir.toml` and `signoff/firdac.toml`, 73 minutes on 8 cores, with the dynamic-error bench), at the corners of
+All figures below come from the clean-clone run of `make test` on commit 3d07dad (`signoff run` of
+`signoff/essfir.toml` on six cores beside `signoff/firdac.toml` on four, 77 minutes on 8 cores in
+all, with the dynamic-error bench), at the corners of
 the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). The drawn FIR DAC core (firdac) is simulated from its extracted
 layout (Magic, capacitance only) in every bench that holds it: loop, pd, comp, compdelay, ota1,
 dac, dacunit, dynerr, dacref, cdac, powerup, noise and model. Every other block is its schematic (hand-written SPICE with kit devices,
 junction areas and estimated wire loads between blocks). The model's figures come from the
 real-number model (`model/essfir_model.sv`, Verilator), whose bench takes every parameter from the
-block decks it runs at the same corner, the drawn core extracted. That run predates the filtered
-DAC gate line; the clean-clone run of the line (commit bf2a71b) met the DAC reference rows but its
-loop bench at ff_hot and dynamic-error bench at tt ran past their time limits, so its figures are
-not in this table (`doc/notes/dac-line-filter.md`).
+block decks it runs at the same corner, the drawn core extracted. The DAC reference mirror, with
+its filtered sink gate line, is its schematic. The run before it (commit bf2a71b) had the same
+circuit but ran past two benches' time limits, because both configurations took all eight cores
+(`doc/notes/dac-line-filter.md`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| power | <= 3.2 mW at tt | 2.15 mW | | | core extracted | met |
-| pd_current | <= 1 uA at tt | 0.133 uA | | | core extracted | met |
-| wake | <= 1000 ns | 539 ns | 499 ns | 523 ns | core extracted | met |
-| dc_typical | <= 0.02 at tt | 0.016 | | | core extracted | met |
-| dc_corners | <= 0.03 | 0.016 | 0 | 0 | core extracted | met |
-| swing_int1 | >= 150 mV | 432 mV | 369 mV | 494 mV | core extracted | met |
-| swing_int2 | >= 150 mV | 466 mV | 403 mV | 521 mV | core extracted | met |
-| pm_int1 | >= 55 deg | 73.5 | 77.3 | 69.4 | core extracted | met |
-| pm_int2 | >= 55 deg | 78.1 | 77.4 | 76.3 | schematic | met |
-| pm_cm_int1 | >= 55 deg | 90.2 | 93.3 | 83.0 | core extracted | met |
+| power | <= 3.2 mW at tt | 2.30 mW | | | core extracted | met |
+| pd_current | <= 1 uA at tt | 0.181 uA | | | core extracted | met |
+| wake | <= 1000 ns | 531 ns | 523 ns | 523 ns | core extracted | met |
+| dc_typical | <= 0.02 at tt | 0 | | | core extracted | met |
+| dc_corners | <= 0.03 | 0 | 0 | 0.016 | core extracted | met |
+| swing_int1 | >= 150 mV | 401 mV | 309 mV | 487 mV | core extracted | met |
+| swing_int2 | >= 150 mV | 453 mV | 394 mV | 522 mV | core extracted | met |
+| pm_int1 | >= 55 deg | 73.5 | 77.2 | 69.5 | core extracted | met |
+| pm_int2 | >= 55 deg | 78.1 | 77.4 | 76.4 | schematic | met |
+| pm_cm_int1 | >= 55 deg | 90.1 | 93.3 | 82.7 | core extracted | met |
 | pm_cm_int2 | >= 55 deg | 94.0 | 94.9 | 92.4 | schematic | met |
 | bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | schematic | met |
 | comp_offset | sigma <= 8 mV at ss_cold | | 4.15 mV | | core extracted | met |
-| dac_full_scale (firdac) | <= 2 % | 0.20 % | 1.71 % | 0.96 % | extracted | met |
-| sndr | >= 55 dB on the model | 56.6 dB | 56.7 dB | 57.3 dB | model, with tap 1's crossover skew | met |
-| sndr_stretch | >= 62 dB, stretch | 56.6 dB | 56.7 dB | 57.3 dB | model | printed, not reached |
-| x1pp_transistors | stretch | 425 mV | | | core extracted | printed |
-| x1pp_model | stretch | 444 mV | 417 mV | 446 mV | model | printed |
-| model_agreement_pct | <= 15 % at tt | 4.6 % | | | model, core extracted | met |
+| dac_full_scale (firdac) | <= 2 % | 0.01 % | 1.84 % | 1.65 % | extracted | met |
+| sndr | >= 55 dB on the model | 58.2 dB | 57.7 dB | 58.0 dB | model, with tap 1's crossover skew | met |
+| sndr_stretch | >= 62 dB, stretch | 58.2 dB | 57.7 dB | 58.0 dB | model | printed, not reached |
+| x1pp_transistors | stretch | 507 mV | | | core extracted | printed |
+| x1pp_model | stretch | 445 mV | | | model | printed |
+| model_agreement_pct | <= 15 % at tt | 12.2 % | | | model, core extracted | met |
 | seq_bench | 0 failures | 0 | | | RTL and gate netlist | met |
-| seq_setup_slack | >= 0 ns | 3.07 ns | | | routed, slow and fast | met |
-| seq_hold_slack | >= 0 ns | 0.124 ns | | | routed, slow and fast | met |
+| seq_setup_slack | >= 0 ns | 3.09 ns | | | routed, slow and fast | met |
+| seq_hold_slack | >= 0 ns | 0.122 ns | | | routed, slow and fast | met |
 | seq_violations | 0 | 0 | | | routed | met |
 
 The project's own rows hold the blocks to their budgets.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| noise_estimate | <= 85 uV | 169.5 | 171.5 | 163.9 | core extracted, .noise | missed |
-| ota1_gbw | >= 250 MHz | 301 | 185 | 400 | core extracted | missed at ss_cold |
+| noise_estimate | <= 85 uV | 112.6 | 112.7 | 111.3 | core extracted, .noise | missed |
+| ota1_gbw | >= 250 MHz | 301 | 185 | 399 | core extracted | missed at ss_cold |
 | ota1_gain | >= 50 dB | 57.0 | 62.9 | 54.3 | core extracted | met |
 | ota1_gain_low_supply | >= 50 dB at ff_hot, 1.08 V | | | 50.0 | core extracted | met |
 | ota2_gbw | >= 130 MHz | 194 | 118 | 272 | schematic | missed at ss_cold |
@@ -80,23 +81,29 @@ The project's own rows hold the blocks to their budgets.
 | ota2_tail (vds - vdsat) | >= 100 mV | 230 | 141 | 308 | core extracted | met |
 | preamp_tail (vds - vdsat) | >= 100 mV | 165 | 90 | 223 | schematic | missed at ss_cold |
 | comp_delay at 1 mV | <= 1500 ps | 471 | 894 | 376 | core extracted | met |
-| dac_common_mode (firdac) | <= 5 % | 0.13 | 0.24 | 0.58 | extracted | met |
+| dac_common_mode (firdac) | <= 5 % | 0.30 | 0.38 | 0.85 | extracted | met |
 | dac_clock_to_q (firdac) | <= 250 ps | 145 | 225 | 100 | extracted | met |
-| dac_settling (firdac) | <= 500 ps | 1075 | 1309 | 626 | extracted | missed |
-| dac_crossover (firdac) | <= 3 ps | 1.5 | 3.4 | 1.2 | extracted | missed at ss_cold |
-| dac_dynamic_error (firdac) | <= -68 dBc | -77.4 | -70.2 | -86.2 | extracted | met |
+| dac_settling (firdac) | <= 500 ps | 996 | 1218 | 592 | extracted | missed |
+| dac_crossover (firdac) | <= 3 ps | 1.6 | 3.4 | 1.2 | extracted | missed at ss_cold |
+| dac_dynamic_error (firdac) | <= -68 dBc | -77.4 | -70.6 | -86.3 | extracted | met |
 | dac_tap_mismatch (firdac) | unit sigma <= 1 % at tt | 1.62 % | | | extracted | missed |
-| dac_reference_settling | <= 375 ns | 256 | 214 | 277 | core extracted | met |
-| cdac_weights | <= 3 % | 1.70 | 1.63 | 2.16 | core extracted | met |
-| cdac_common_mode | <= 5 % | 0.64 | 0.12 | 1.20 | core extracted | met |
+| dac_reference_settling | <= 375 ns | 280 | 343 | 281 | core extracted | met |
+| dac_reference_pulse | <= 375 ns | 278 | 334 | 281 | core extracted | met |
+| dac_reference_step | <= 0.1 % | 0.008 | 0.089 | 0.094 | core extracted | met |
+| dac_line_leakage | <= 0.25 % | 0.026 | 0.009 | 0.162 | core extracted | met |
+| cdac_weights | <= 3 % | 0.83 | 1.34 | 2.42 | core extracted | met |
+| cdac_common_mode | <= 5 % | 0.94 | 0.41 | 1.65 | core extracted | met |
 | bias_startup_zero | <= 250 ns | 14.7 | 16.6 | 13.6 | schematic | met |
 | power_up_pd_low | >= 350 ns | 351.6 | 351.6 | 351.6 | core extracted | met |
 | power_up_pd_low_mismatch | >= 350 ns, 8 samples at tt | 351.6 to 351.6 | | | core extracted | met |
 
 The loop bench picked trim codes 011, 000 and 111 at tt, ss_cold and ff_hot, and its transient
-took 1077, 954 and 1093 s of CPU. The model bench took 632, 670 and 613 s of wall time at tt,
-ss_cold and ff_hot beside the other benches of the run, all but 21 to 25 s of it in its block
-decks. The OTA and comparator benches take their bias from the bias
+took 1559, 1391 and 1589 s of CPU beside the other runs (1278 s at tt run alone). The model
+bench's block decks took 514, 516 and 466 s of wall time at tt, ss_cold and ff_hot, and its model
+15 to 16 s. The transistors' first-integrator swing, 507 mV at tt, is read over the 128 cycles
+after ready, which still hold the end of the wake-up: its peak lies 28 ns after ready, and each
+later 100 ns of the window spans at most 456 mV, against the model's 445 mV; with the filtered
+line the figure rose from 425 mV and model_agreement_pct from 4.6 to 12.2 %. The OTA and comparator benches take their bias from the bias
 block, whose current falls to about 6 uA at ss_cold, which is why both OTA bandwidths miss their
 budgets there. The drawn core passed the kit's DRC with no error and matched its schematic at
 LVS. The planted faults (the OTA1 zero-nulling resistors left out, the bias start-up device
@@ -111,9 +118,10 @@ weights, clock jitter against an NRZ DAC) are in `doc/model-sweeps.md`, and the 
 `doc/datasheet.rst`.
 
 The model bench applies tap 1's crossover skew from the dac deck of its corner per transition
-(-1.5, -3.4 and -1.2 ps at tt, ss_cold and ff_hot), so the sndr row carries the measured
+(-1.6, -3.4 and -1.2 ps at tt, ss_cold and ff_hot), so the sndr row carries the measured
 crossover, but not the tails' slow settling. The dynamic-error bench, which drives the extracted
-core and its mirror with a recorded bitstream of the model, gave -77.4, -70.2 and -86.2 dBc
+core and its mirror, the line's bypass open, with a recorded bitstream of the model, gave -77.4,
+-70.6 and -86.3 dBc
 (`doc/notes/dynamic-error.md`). The whole macro on transistors converting a sine at tt
 now lies between 3 dB above and 8.4 dB under the model with the same figures, its second harmonic
 at -65 to -78 dBc against -52 to -55 dBc before the switch drive was mended, on the core before

@@ -129,3 +129,12 @@ sample at tt against 229 to 261 s), for dac_tap_mismatch's 30 samples. comp and 
 offset, hysteresis and delay unchanged to the last digit at the three corners; dacunit's
 unit_dev_pct lies within 0.04 % of the dac bench's on three samples at tt, while its weights read
 about 0.6 % low, its statics being less settled, and no row reads them.
+
+The clean-clone run of `make test` on commit 3d07dad passed in 77 minutes: the loop took 1559,
+1391 and 1589 s of CPU in 2009, 1688 and 2088 s of wall time at tt, ss_cold and ff_hot, and the
+line's rows and those it bears on held at every corner (dac_reference_settling 280, 343 and 281 ns;
+dac_reference_pulse 278, 334 and 281 ns; dac_reference_step 0.008, 0.089 and 0.094 %;
+dac_line_leakage 0.026, 0.009 and 0.162 %; dac_full_scale 0.01, 1.84 and 1.65 %; wake 531, 523
+and 523 ns; dc_err 0, 0 and 0.016; pd_current 0.18 uA). essfir's planted faults, which run after
+its rows, took the last 13 minutes, most of it the second integrator's fault, whose model bench
+runs the three corners one after another.

@@ -106,6 +106,22 @@ The clean-clone run of `make test` gave the same figures, with the three runs be
 benches. The row is met at every corner, with the unfiltered mirror. ss_cold keeps 2.2 dB of margin, and
 its lag term (3.3 % of a tap's charge arriving a period late) is the largest.
 
+With the sinks' gate line filtered (50 kOhm into 30 pF, the bypass open as in conversion,
+`doc/notes/dac-line-filter.md`), the clean-clone run of `make test` on commit 3d07dad, firdac on
+four cores beside essfir, gave:
+
+| Corner | residual_dbc | full_scale_ua | delay_ps | tap1 | lag1 |
+|---|---|---|---|---|---|
+| tt | -77.4 | 50.6 | 184 | 0.977 | 0.024 |
+| ss_cold | -70.6 | 45.7 | 252 | 0.967 | 0.033 |
+| ff_hot | -86.3 | 56.5 | 162 | 0.979 | 0.021 |
+
+The filter moved the residual by 0.4 dB at ss_cold and by less elsewhere, and left the lag term
+where it was, so the kicks on vndac that the line now holds off were not what carried a tap's
+charge into the next period; the tails' settling in the core (row dac_settling) is the remaining
+candidate, not yet tested on its own. The row is met at every corner, ss_cold with 2.6 dB of
+margin.
+
 ## Crossover skew in the model
 
 The model (model/essfir_model.sv) takes the dac bench's crossover_skew_ps as +skew_ps. In each

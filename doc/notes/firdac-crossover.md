@@ -241,3 +241,8 @@ are the rows that bind. The next change is to bring the mirror's diodes to the s
 voltage (a replica of the tap switch over the vndac diode, and the cascoded PMOS diode and copy of
 the filtered line's rework), so that a larger bottom finger under a short top finger keeps its full
 scale at ss_cold.
+
+The filtered line's rework built the cascoded PMOS diode and copy; the replica of the tap switch
+is not built, and the array still holds the 1u/4u unit. Its sigma over 30 samples was 1.62 % on
+the dacunit bench in the clean-clone run of commit 3d07dad (1.61 % on the dac bench in the run
+before), so the mirror's rework alone does not move it, as expected for a unit's own mismatch.

@@ -32,7 +32,29 @@ against 4kTR at 1 MHz, and R_in's share is close to its 26 uV budget.
 
 The model adds the whole estimate at its input, so its SNDR carries the upper bound: 57.2, 57.1
 and 57.3 dB at tt, ss_cold and ff_hot (model bench), against the 55 dB row. The project's own row
-noise_estimate (at most 85 uV) is missed and listed in `signoff/pending`. The mend, not tried yet,
-is a low-pass filter on the mirror's gate lines (an rppd in series with a cap_cmim on vndac and
+noise_estimate (at most 85 uV) is missed and listed in `signoff/pending`. The mend named then was
+a low-pass filter on the mirror's gate lines (an rppd in series with a cap_cmim on vndac and
 vpdac) with its corner well under 2 MHz; the power-up boost of the mirror must then charge the
-filter capacitors too, so the dacref and wake rows would need rerunning at every corner.
+filter capacitors too, so the dacref and wake rows would need rerunning at every corner. It is
+built on the sinks' line, below.
+
+## With the filtered gate line
+
+The line is built (`doc/notes/dac-line-filter.md`): the sinks take their gate through 50 kOhm
+into 30 pF of MIM, a 106 kHz corner, and the copy path's PMOS units and the vnd diode were
+resized for noise. The noise deck lists the line's rppd and the new devices, with the bypass
+open as in conversion. The clean-clone run of `make test` on commit 3d07dad gave 112.6, 112.7 and
+111.3 uV at tt, ss_cold and ff_hot, still over the 85 uV budget:
+
+| Part, at tt | Estimate |
+|---|---|
+| input resistors R_in | 27.2 uV |
+| OTA1 | 26.2 uV |
+| main DAC, core, reference mirror and line | 105.9 uV |
+| of which the reference mirror and line (dac_mirror) | 83.3 uV |
+| iref's own source, printed apart and left out | 88.8 uV |
+
+The filter passes what lies under its corner: an own run with an earlier sizing of the copy path
+put 46 uV of the mirror's 82.9 uV in the line's own rppd, 42 uV in the PMOS copy diode, 38 uV in
+the input diode and 27 uV in the leg. The model, which still adds the whole estimate at its
+input, gave 58.2, 57.7 and 58.0 dB at tt, ss_cold and ff_hot in the same run.
