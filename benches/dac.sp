@@ -9,8 +9,8 @@ fir dac: drawn core and reference mirror into the input resistors
 .csparam zero={tzero}
 .csparam tstop={tzero+tclk/2+5*tclk+4n}
 
-* the clock: the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each period, and
-* the walking zero after it on the fast clock again
+* the clock: the walking one runs on a slow clock, so that the summing nodes (5 ns) settle in each
+* period, and the walking zero after it on the fast clock again
 vclk clkf 0 pulse(0 {vdd} {tdclk} 100p 100p {tclk/2-100p} {tclk} 42)
 vslow clks clkf pulse(0 {vdd} {tdclk+42*tclk} 100p 100p {tclk/2-100p} {tslow} 5)
 vzero clkz clks pulse(0 {vdd} {tzero} 100p 100p {tclk/2-100p} {tclk} 5)

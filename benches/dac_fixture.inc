@@ -33,7 +33,8 @@ cq4 q4 0 15f
 cq4b q4b 0 15f
 
 * system reference: exactly 0.1 V over an rppd of R_in, folding back as the pin comes within 0.2 V
-* of vdd. the loop's pmos copy of it runs 1 to 2 % high at ff_hot, which the full-scale row must not judge.
+* of vdd. the loop's pmos copy of it runs 1 to 2 % high at ff_hot, which the full-scale row must
+* not judge.
 vref rref 0 0.1
 xref rref rsense 0 rppd w={r_in_w} l={r_in_l} b=0
 vrefsense rsense 0 0

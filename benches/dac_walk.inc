@@ -62,12 +62,12 @@ let walked = 1
 let weights = vector(4)
 let k = 0
 while k < 4
-  let tstop = tfirst + walk*period + (k + 1)*slow - 0.2n
-  let tstart = tstop - 1n
+  let tread = tfirst + walk*period + (k + 1)*slow - 0.2n
+  let tfrom = tread - 1n
   let ipwalk = 1
   let inwalk = 1
-  meas tran ipwalk avg ip from=$&tstart to=$&tstop > /dev/null
-  meas tran inwalk avg in from=$&tstart to=$&tstop > /dev/null
+  meas tran ipwalk avg ip from=$&tfrom to=$&tread > /dev/null
+  meas tran inwalk avg in from=$&tfrom to=$&tread > /dev/null
   if ipwalk = 1 | inwalk = 1
     let walked = 0
   end
