@@ -250,7 +250,8 @@ Fourth review
 
 Findings 28 to 31 come from reading the drawn core's first measurements, and 34 and 35 from a
 review of the amendments that followed, which worked their numbers at the corners. The rows below
-are those of the drawn core, then 32, 33 and 36, those of the filtered reference line.
+are those of the drawn core, then 32, 33 and 36, those of the filtered reference line, and 37,
+which reads three datasheet rows against runs of the whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +366,9 @@ are those of the drawn core, then 32, 33 and 36, those of the filtered reference
        it; without the dummy the opening moved the full scale by -0.7, -0.9 and -1.1 % at
        ss_cold, tt and ff_hot (``doc/notes/dac-line-filter.md``). Row dac_reference_step at
        every corner (0.008, 0.089 and 0.094 %, clean-clone run of commit 3d07dad).
+   * - 37
+     - The DC, main DAC full-scale and bypass-opening rows hold under fewer conditions than the
+       datasheet says.
+     - medium
+     - Each row names its window or load, and the text beneath states the weaker case.
+     - Datasheet and README text, no bench.

@@ -57,7 +57,7 @@ circuit but ran past two benches' time limits, because both configurations took 
 | pm_cm_int2 | >= 55 deg | 94.0 | 94.9 | 92.4 | schematic | met |
 | bias_startup | <= 250 ns | 23.7 ns | 30.0 ns | 18.4 ns | schematic | met |
 | comp_offset | sigma <= 8 mV at ss_cold | | 4.15 mV | | core extracted | met |
-| dac_full_scale (firdac) | <= 2 % | 0.01 % | 1.84 % | 1.65 % | extracted | met |
+| dac_full_scale (firdac, into R_in returned to vcm) | <= 2 % | 0.01 % | 1.84 % | 1.65 % | extracted | met |
 | sndr | >= 55 dB on the model | 58.2 dB | 57.7 dB | 58.0 dB | model, with tap 1's crossover skew | met |
 | sndr_stretch | >= 62 dB, stretch | 58.2 dB | 57.7 dB | 58.0 dB | model | printed, not reached |
 | x1pp_transistors | stretch | 507 mV | | | core extracted | printed |
@@ -160,8 +160,9 @@ resets for 48 cycles (375 ns) and then releases them and raises ready. For about
 falls the DAC reference mirror runs its gate lines at six times their current, so that the main
 and compensation DAC currents are within 1 % of their final values 200 to 280 ns after pd falls,
 before the release. The sequencer's reset is pd or the power-on clear, which holds it for about
-36 ns after a fast supply ramp. The DC window of the rows
-is the 128 cycles from the first rising clock edge after ready.
+36 ns after a fast supply ramp. The DC window of the rows is the 128 cycles from the first rising
+clock edge after ready. A 128-cycle window that starts later can be further off: the one that
+starts 1 us after pd falls misses 0.02 and 0.03 at tt.
 
 ## Loop coefficients
 
