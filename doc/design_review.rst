@@ -251,7 +251,7 @@ Fourth review
 Findings 28 to 31 come from reading the drawn core's first measurements, and 34 and 35 from a
 review of the amendments that followed, which worked their numbers at the corners. The rows below
 are those of the drawn core, then 32, 33 and 36, those of the filtered reference line, and 37,
-which reads three datasheet rows against runs of the whole macro.
+which reads three datasheet rows against runs under conditions their benches do not hold.
 
 .. list-table::
    :header-rows: 1
